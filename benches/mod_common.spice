@@ -1,0 +1,48 @@
+* The whole-modulator bench body shared by mod_tt and mod_dc (each deck sets uin first).
+* The IP is fed as architecture section 6 says: supply through 1 ohm, references and VCM through
+* 200 ohm, IBIAS from the host's kit pfet mirror, CLK from kit inverters, the input through
+* 10 kohm per side; DOUT drives a 50 fF host input. Settles 32 cycles, then measures 256.
+.param vstart=1 tramp=1n
+.param ncyc_settle=32 ncyc_meas=256
+.param tstop={(ncyc_settle+ncyc_meas)*tclk}
+.include host.spice
+.include ../cells/ansa_mod.spice
+
+XSUP vdd host_supply
+* current meters: the IP's VDD pin and its IBIAS pin
+VMDD vdd vdd_ip 0
+XIB vdd ibh host_ibias
+VMIB ibh ibias 0
+XREF vrefp vrefn vcm host_refs
+XCLK vdd clk host_clk
+XIN inp inn host_input uin={uin}
+XDUT vdd_ip 0 inp inn vrefp vrefn vcm ibias clk dout ansa_mod
+* the host's DOUT input and its wire
+CDOUT dout 0 50f
+
+* supply current over the 256 measured cycles, the IP's VDD pin plus its IBIAS pin
+.meas tran idd_pin avg i(vmdd) from={ncyc_settle*tclk} to={tstop}
+.meas tran ibias_pin avg i(vmib) from={ncyc_settle*tclk} to={tstop}
+.meas tran idd_ua param='(idd_pin+ibias_pin)*1e6'
+
+.tran {tclk/32} {tstop}
+.options reltol=1e-4
+.save v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vmdd) i(vmib)
++ v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
+
+* The waveform for the post step (measure/mod_post.py reads the bits): a uniform grid of tclk/32.
+.control
+set num_threads=1
+run
+linearize v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
+let clk = v(clk)
+let dout = v(dout)
+let vdd = v(vdd_ip)
+let y1 = v(xdut.y1p) - v(xdut.y1n)
+let y2 = v(xdut.y2p) - v(xdut.y2n)
+let u = (v(xin.ip) - v(xin.in)) / (v(xref.rp) - v(xref.rn))
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata mod_wave.dat clk dout vdd y1 y2 u
+.endc

@@ -1,0 +1,65 @@
+"""The modulator's bitstream, read from a bench's waveform file.
+
+The bench writes, with ngspice's wrdata on a uniform time grid, one time column and the columns
+v(clk), v(dout), v(vdd_ip), y1 and y2 (differential, volts) and the input in units of full scale.
+A bit is DOUT read at a fixed share of the clock period after each rising edge of CLK (DOUT is
+valid from 1 us after that edge until the next one) and compared with half the supply there.
+"""
+
+import numpy as np
+
+COLUMNS = ("time", "clk", "dout", "vdd", "y1", "y2", "u")
+
+
+class BadWaveform(ValueError):
+    """The waveform file is missing, garbled, or does not hold what a bitstream needs."""
+
+
+def read_waveform(path):
+    """The columns of a wrdata file (single scale, vector names on the first line) as a dict."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BadWaveform(f"{path}: {error}") from None
+    if len(header) != len(COLUMNS) or data.shape[1] != len(COLUMNS) or len(data) < 2:
+        raise BadWaveform(f"{path}: expected columns {COLUMNS}, found {header} with shape {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BadWaveform(f"{path}: non-finite values or a time column that does not increase")
+    return dict(zip(COLUMNS, data.T))
+
+
+def rising_edges(time, signal, level):
+    """The times where the signal crosses the level (a number or an array like it) upwards,
+    by linear interpolation between the grid's points."""
+    diff = np.asarray(signal, float) - level
+    index = np.nonzero((diff[:-1] <= 0) & (diff[1:] > 0))[0]
+    share = -diff[index] / (diff[index + 1] - diff[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample_bits(wave, delay_share=0.6):
+    """+1/-1 for each clock cycle, DOUT read delay_share of a period after each CLK rising edge."""
+    time = wave["time"]
+    edges = rising_edges(time, wave["clk"], 0.5 * wave["vdd"])
+    if len(edges) < 3:
+        raise BadWaveform(f"only {len(edges)} rising clock edges")
+    period = np.median(np.diff(edges))
+    at = edges + delay_share * period
+    at = at[at <= time[-1]]
+    dout = np.interp(at, time, wave["dout"])
+    half = 0.5 * np.interp(at, time, wave["vdd"])
+    return np.where(dout > half, 1, -1), at
+
+
+def mean_error(bits, u, settle, count):
+    """|mean of count bits after the first settle ones - u|, in units of full scale."""
+    bits = np.asarray(bits)
+    if len(bits) < settle + count:
+        raise BadWaveform(f"{len(bits)} bits, {settle + count} needed")
+    window = bits[settle:settle + count]
+    if not np.all(np.isin(window, (-1, 1))):
+        raise BadWaveform("bits must be +1 or -1")
+    mean = float(np.mean(window))
+    return abs(mean - u), mean

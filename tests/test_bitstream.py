@@ -1,0 +1,113 @@
+"""Tests of measure.bitstream: signals with a known answer, and bad input that must fail."""
+
+import numpy as np
+import pytest
+
+from measure.bitstream import BadWaveform, mean_error, read_waveform, rising_edges, sample_bits
+
+T = 1 / 256e3
+VDD = 1.8
+
+
+def ideal_loop(u, n):
+    """Bits of the ideal second-order loop of architecture section 1 for a DC input u."""
+    y1 = y2 = 0.0
+    bits = []
+    for _ in range(n):
+        v = 1 if y2 >= 0 else -1
+        bits.append(v)
+        y1, y2 = y1 + 0.25 * (u - v), y2 + 0.5 * y1 - 0.25 * v
+    return np.array(bits)
+
+
+def waveform(bits, u=0.0, points=32, delay=50e-9, vdd=VDD):
+    """A uniform-grid waveform: CLK rises at T/4 + k T, DOUT takes bit k 'delay' after that edge."""
+    n = len(bits)
+    time = np.arange((n + 1) * points) * (T / points)
+    phase = (time - T / 4) % T
+    clk = np.where((time >= T / 4) & (phase < T / 2), vdd, 0.0)
+    cycle = np.floor((time - T / 4 - delay) / T).astype(int)
+    dout = np.where(cycle >= 0, np.where(np.array(bits)[np.clip(cycle, 0, n - 1)] > 0, vdd, 0.0), 0.0)
+    return {"time": time, "clk": clk, "dout": dout, "vdd": np.full_like(time, vdd),
+            "y1": np.zeros_like(time), "y2": np.zeros_like(time), "u": np.full_like(time, u)}
+
+
+def write(path, wave):
+    names = ("time", "clk", "dout", "vdd", "y1", "y2", "u")
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([wave[name] for name in names]))
+
+
+def test_rising_edges_known_times():
+    time = np.linspace(0, 10, 11)
+    signal = np.array([0, 0, 1, 1, 0, 0, 0, 2, 2, 2, 0], float)
+    assert rising_edges(time, signal, 0.5) == pytest.approx([1.5, 6.25])
+
+
+def test_recovers_a_known_sequence_exactly():
+    bits = np.array([1, 1, -1, 1, -1, -1, -1, 1] * 5)
+    sampled, at = sample_bits(waveform(bits))
+    assert list(sampled[:len(bits)]) == list(bits)
+    # each read lies 0.6 of a period after its rising edge
+    assert at[0] == pytest.approx(T / 4 + 0.6 * T, rel=0.02)
+
+
+def test_inverted_dout_gives_the_opposite_sign():
+    bits = ideal_loop(0.3, 300)
+    wave = waveform(bits)
+    wave["dout"] = VDD - wave["dout"]
+    sampled, _ = sample_bits(wave)
+    assert np.mean(sampled[32:288]) == pytest.approx(-np.mean(bits[32:288]))
+
+
+@pytest.mark.parametrize("u", [0.3, -0.5])
+def test_mean_error_of_the_ideal_loop(u, tmp_path):
+    bits = ideal_loop(u, 300)
+    path = tmp_path / "mod_wave.dat"
+    write(path, waveform(bits, u=u))
+    sampled, _ = sample_bits(read_waveform(path))
+    error, mean = mean_error(sampled, u, 32, 256)
+    assert mean == pytest.approx(np.mean(bits[32:288]))
+    assert error < 0.01
+    # a factor of 2 on the input, or the wrong sign, is seen
+    assert mean_error(sampled, 2 * u, 32, 256)[0] > 0.2
+    assert mean_error(sampled, -u, 32, 256)[0] > 0.5
+
+
+def test_half_supply_threshold_follows_the_supply():
+    bits = np.array([1, -1] * 20)
+    wave = waveform(bits, vdd=1.62)
+    sampled, _ = sample_bits(wave)
+    assert list(sampled[:len(bits)]) == list(bits)
+
+
+def test_too_few_bits_fail():
+    with pytest.raises(BadWaveform):
+        mean_error(np.ones(100), 0.3, 32, 256)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BadWaveform):
+        read_waveform(tmp_path / "absent.dat")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("time clk dout vdd y1 y2 u\n0 1 2 3\n1 x 3 4 5 6 7\n")
+    with pytest.raises(BadWaveform):
+        read_waveform(path)
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "cols.dat"
+    path.write_text("time clk dout\n0 0 0\n1 1 1\n")
+    with pytest.raises(BadWaveform):
+        read_waveform(path)
+
+
+def test_no_clock_fails():
+    wave = waveform(np.ones(20))
+    wave["clk"] = np.zeros_like(wave["clk"])
+    with pytest.raises(BadWaveform):
+        sample_bits(wave)
