@@ -1,0 +1,319 @@
+* clkgen: four-phase clock generator and DAC driver at 256 kHz, estimated loads
+* The clock generator takes CLK from the host's kit-inverter driver. Each phase output and each
+* complement carries 100 fF (switch gates of both integrators plus route), as the architecture
+* estimates. dacdrv takes P2D and a Q/QB pair from kit inverters that change 200 ns after each CLK
+* rise (as the comparator's latch does) and alternates the bit each cycle; its outputs carry 100 fF.
+* Printed (over two whole cycles after one cycle of start):
+*   d_ns        smallest delay P1 to P1D and P2 to P2D, both edges, at VDD/2
+*   g_ns        smallest gap from the last P1-family output turning off (P1, P1D falling, P1B, P1DB
+*               rising) to the first P2-family output turning on, and the converse at CLK rising;
+*               complements included, so g_ns > 0 means no overlap of any pair
+*   transfer_us smallest time from P2D on (P2D up, P2DB down) to P2 off (P2 down, P2B up)
+*   d2g_ns      largest 2d + g at one edge (d the larger of that edge's two delays)
+*   idd_ua      clock generator's average supply current (dacdrv has its own ammeter)
+*   dac_idd_ua  dacdrv's average supply current
+*   dac_skew_ns largest delay from P2D rising to DP or DN rising
+*   dac_both_max_v  highest value of min(DP, DN): below VDD/2 means DP and DN never overlap
+.param vstart=1 tramp=1n
+.include host.spice
+.include ../cells/clockgen.spice
+.include ../cells/dacdrv.spice
+
+Xsup VDDP host_supply
+Xclk VDDP CLK host_clk
+VMG VDDP VDDG 0
+VMD VDDP VDDD 0
+XCG VDDG 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clockgen
+* Estimated phase-line loads: switch gates of both integrators plus route.
+CP1 P1 0 100f
+CP1B P1B 0 100f
+CP1D P1D 0 100f
+CP1DB P1DB 0 100f
+CP2 P2 0 100f
+CP2B P2B 0 100f
+CP2D P2D 0 100f
+CP2DB P2DB 0 100f
+
+* Decision stand-in: the bit flips 200 ns after each CLK rise; kit inverters give Q and QB.
+VQS qs 0 pulse(0 {vdd} {tclk/4+200n} 1n 1n {tclk-1n} {2*tclk})
+XQ1 qs 0 0 VDDP VDDP QB sky130_fd_sc_hd__inv_1
+XQ2 QB 0 0 VDDP VDDP Q sky130_fd_sc_hd__inv_1
+XDD VDDD 0 Q QB P2D DP DPB DN DNB dacdrv
+* Estimated reference-switch loads of both integrators plus route.
+CDP DP 0 100f
+CDPB DPB 0 100f
+CDN DN 0 100f
+CDNB DNB 0 100f
+
+* The same tolerances as benches/comp.sp (where the default reltol gave wrong latch decisions), so
+* edge times here are read to well under 0.1 ns.
+.option method=gear reltol=1e-5 vntol=1e-8
+
+.control
+set num_threads=1
+save clk p1 p1b p1d p1db p2 p2b p2d p2db dp dn vddg vmg#branch vmd#branch
+tran 0.2n 16.5u
+let vh = v(vddg)[10]/2
+meas tran cr2 when v(clk)=$&vh rise=2
+meas tran cr3 when v(clk)=$&vh rise=3
+meas tran cr4 when v(clk)=$&vh rise=4
+meas tran cf2 when v(clk)=$&vh fall=2
+meas tran cf3 when v(clk)=$&vh fall=3
+* Cycle 2: CLK falling, P1 family off and P2 family on
+meas tran f2a when v(p1)=$&vh fall=1 td=$&cf2
+meas tran f2b when v(p1b)=$&vh rise=1 td=$&cf2
+meas tran f2c when v(p1d)=$&vh fall=1 td=$&cf2
+meas tran f2e when v(p1db)=$&vh rise=1 td=$&cf2
+meas tran f2f when v(p2)=$&vh rise=1 td=$&cf2
+meas tran f2h when v(p2b)=$&vh fall=1 td=$&cf2
+meas tran f2i when v(p2d)=$&vh rise=1 td=$&cf2
+meas tran f2j when v(p2db)=$&vh fall=1 td=$&cf2
+let foff2 = f2a
+if f2b > foff2
+  let foff2 = f2b
+end
+if f2c > foff2
+  let foff2 = f2c
+end
+if f2e > foff2
+  let foff2 = f2e
+end
+let fon2 = f2f
+if f2h < fon2
+  let fon2 = f2h
+end
+if f2i < fon2
+  let fon2 = f2i
+end
+if f2j < fon2
+  let fon2 = f2j
+end
+let gf2 = fon2 - foff2
+let df2a = f2c - f2a
+let df2b = f2i - f2f
+let p2on2 = f2i
+if f2j > p2on2
+  let p2on2 = f2j
+end
+* Cycle 2: next CLK rising, P2 family off and P1 family on
+meas tran r2a when v(p2)=$&vh fall=1 td=$&cr3
+meas tran r2b when v(p2b)=$&vh rise=1 td=$&cr3
+meas tran r2c when v(p2d)=$&vh fall=1 td=$&cr3
+meas tran r2e when v(p2db)=$&vh rise=1 td=$&cr3
+meas tran r2f when v(p1)=$&vh rise=1 td=$&cr3
+meas tran r2h when v(p1b)=$&vh fall=1 td=$&cr3
+meas tran r2i when v(p1d)=$&vh rise=1 td=$&cr3
+meas tran r2j when v(p1db)=$&vh fall=1 td=$&cr3
+let roff2 = r2a
+if r2b > roff2
+  let roff2 = r2b
+end
+if r2c > roff2
+  let roff2 = r2c
+end
+if r2e > roff2
+  let roff2 = r2e
+end
+let ron2 = r2f
+if r2h < ron2
+  let ron2 = r2h
+end
+if r2i < ron2
+  let ron2 = r2i
+end
+if r2j < ron2
+  let ron2 = r2j
+end
+let gr2 = ron2 - roff2
+let dr2a = r2c - r2a
+let dr2b = r2i - r2f
+let p2off2 = r2a
+if r2b < p2off2
+  let p2off2 = r2b
+end
+let tr2 = p2off2 - p2on2
+let dmf2 = df2a
+if df2b > dmf2
+  let dmf2 = df2b
+end
+let dmr2 = dr2a
+if dr2b > dmr2
+  let dmr2 = dr2b
+end
+let sf2 = 2*dmf2 + gf2
+let sr2 = 2*dmr2 + gr2
+* Cycle 2: dacdrv, P2D rising to DP or DN rising
+meas tran q2p when v(p2d)=$&vh rise=1 td=$&cf2
+let tq2 = q2p - 50e-9
+meas tran q2dp when v(dp)=$&vh rise=1 td=$&tq2
+meas tran q2dn when v(dn)=$&vh rise=1 td=$&tq2
+let q2d = q2dp
+if q2dn < q2d
+  let q2d = q2dn
+end
+let sk2 = q2d - q2p
+* Cycle 3: CLK falling, P1 family off and P2 family on
+meas tran f3a when v(p1)=$&vh fall=1 td=$&cf3
+meas tran f3b when v(p1b)=$&vh rise=1 td=$&cf3
+meas tran f3c when v(p1d)=$&vh fall=1 td=$&cf3
+meas tran f3e when v(p1db)=$&vh rise=1 td=$&cf3
+meas tran f3f when v(p2)=$&vh rise=1 td=$&cf3
+meas tran f3h when v(p2b)=$&vh fall=1 td=$&cf3
+meas tran f3i when v(p2d)=$&vh rise=1 td=$&cf3
+meas tran f3j when v(p2db)=$&vh fall=1 td=$&cf3
+let foff3 = f3a
+if f3b > foff3
+  let foff3 = f3b
+end
+if f3c > foff3
+  let foff3 = f3c
+end
+if f3e > foff3
+  let foff3 = f3e
+end
+let fon3 = f3f
+if f3h < fon3
+  let fon3 = f3h
+end
+if f3i < fon3
+  let fon3 = f3i
+end
+if f3j < fon3
+  let fon3 = f3j
+end
+let gf3 = fon3 - foff3
+let df3a = f3c - f3a
+let df3b = f3i - f3f
+let p2on3 = f3i
+if f3j > p2on3
+  let p2on3 = f3j
+end
+* Cycle 3: next CLK rising, P2 family off and P1 family on
+meas tran r3a when v(p2)=$&vh fall=1 td=$&cr4
+meas tran r3b when v(p2b)=$&vh rise=1 td=$&cr4
+meas tran r3c when v(p2d)=$&vh fall=1 td=$&cr4
+meas tran r3e when v(p2db)=$&vh rise=1 td=$&cr4
+meas tran r3f when v(p1)=$&vh rise=1 td=$&cr4
+meas tran r3h when v(p1b)=$&vh fall=1 td=$&cr4
+meas tran r3i when v(p1d)=$&vh rise=1 td=$&cr4
+meas tran r3j when v(p1db)=$&vh fall=1 td=$&cr4
+let roff3 = r3a
+if r3b > roff3
+  let roff3 = r3b
+end
+if r3c > roff3
+  let roff3 = r3c
+end
+if r3e > roff3
+  let roff3 = r3e
+end
+let ron3 = r3f
+if r3h < ron3
+  let ron3 = r3h
+end
+if r3i < ron3
+  let ron3 = r3i
+end
+if r3j < ron3
+  let ron3 = r3j
+end
+let gr3 = ron3 - roff3
+let dr3a = r3c - r3a
+let dr3b = r3i - r3f
+let p2off3 = r3a
+if r3b < p2off3
+  let p2off3 = r3b
+end
+let tr3 = p2off3 - p2on3
+let dmf3 = df3a
+if df3b > dmf3
+  let dmf3 = df3b
+end
+let dmr3 = dr3a
+if dr3b > dmr3
+  let dmr3 = dr3b
+end
+let sf3 = 2*dmf3 + gf3
+let sr3 = 2*dmr3 + gr3
+* Cycle 3: dacdrv, P2D rising to DP or DN rising
+meas tran q3p when v(p2d)=$&vh rise=1 td=$&cf3
+let tq3 = q3p - 50e-9
+meas tran q3dp when v(dp)=$&vh rise=1 td=$&tq3
+meas tran q3dn when v(dn)=$&vh rise=1 td=$&tq3
+let q3d = q3dp
+if q3dn < q3d
+  let q3d = q3dn
+end
+let sk3 = q3d - q3p
+* Figures
+let gmin = gf2
+if gr2 < gmin
+  let gmin = gr2
+end
+if gf3 < gmin
+  let gmin = gf3
+end
+if gr3 < gmin
+  let gmin = gr3
+end
+let dmin = df2a
+if df2b < dmin
+  let dmin = df2b
+end
+if dr2a < dmin
+  let dmin = dr2a
+end
+if dr2b < dmin
+  let dmin = dr2b
+end
+if df3a < dmin
+  let dmin = df3a
+end
+if df3b < dmin
+  let dmin = df3b
+end
+if dr3a < dmin
+  let dmin = dr3a
+end
+if dr3b < dmin
+  let dmin = dr3b
+end
+let trmin = tr2
+if tr3 < trmin
+  let trmin = tr3
+end
+let d2g = sf2
+if sr2 > d2g
+  let d2g = sr2
+end
+if sf3 > d2g
+  let d2g = sf3
+end
+if sr3 > d2g
+  let d2g = sr3
+end
+let skew = sk2
+if sk3 > skew
+  let skew = sk3
+end
+meas tran iavg avg i(vmg) from=$&cr2 to=$&cr4
+meas tran idac avg i(vmd) from=$&cr2 to=$&cr4
+let dpdn = (v(dp) + v(dn) - abs(v(dp) - v(dn)))/2
+meas tran both max dpdn from=$&cr2 to=$&cr4
+let d_ns = dmin*1e9
+let g_ns = gmin*1e9
+let transfer_us = trmin*1e6
+let d2g_ns = d2g*1e9
+let idd_ua = iavg*1e6
+let dac_idd_ua = idac*1e6
+let dac_skew_ns = skew*1e9
+echo "d_ns = $&d_ns"
+echo "g_ns = $&g_ns"
+echo "transfer_us = $&transfer_us"
+echo "d2g_ns = $&d2g_ns"
+echo "idd_ua = $&idd_ua"
+echo "dac_idd_ua = $&dac_idd_ua"
+echo "dac_skew_ns = $&dac_skew_ns"
+echo "dac_both_max_v = $&both"
+.endc
+.end
