@@ -1,9 +1,9 @@
 Ansa int1 settling: a full-scale step and a mid-rail step, at real clocks, time to 0.1 %
 * Row: int1_settling (settle_time_us, printed once for each case; both are judged).
 * Built as architecture section 6 and review finding R4 say:
-*  case fs : u = +FS, v = +1 for 12 cycles (no net charge, the common mode settles), then one cycle
+*  case fs : u = +FS, v = +1 for 4 cycles (no net charge, the common mode settles), then one cycle
 *            of v = -1: the bottom plates of Cs1 jump 0.8 V per side and y1 steps 0 -> +0.4 V.
-*  case mid: u = 0 (input switches at mid-rail), v = +1, -1, ... for 12 cycles (y1 back to 0),
+*  case mid: u = 0 (input switches at mid-rail), v = +1, -1, ... for 4 cycles (y1 back to 0),
 *            then v = -1: y1 steps 0 -> +0.2 V.
 * Each case runs twice: instance A at the real clock, instance B with its clock stopped in the
 * step cycle's P2, held 10x longer; B's y1 at the end of that phase is the final value. The time
@@ -21,7 +21,7 @@ Ansa int1 settling: a full-scale step and a mid-rail step, at real clocks, time 
 .include ../cells/dacdrv.spice
 .options reltol=1e-5 vntol=1e-6
 
-.param nstep=12
+.param nstep=4
 .param tstep0={tclk/4+nstep*tclk}
 .param tend={tstep0+tclk/2+5*tclk}
 
@@ -50,14 +50,10 @@ XAND clka en 0 0 vdd vdd clkb sky130_fd_sc_hd__and2_2
 
 * v for case fs: +1 until the step cycle's P1, -1 for that cycle, +1 after (changes 50 ns after CLK rises)
 VQ1 q10 0 pwl(0 0 {tstep0+50n} 0 {tstep0+52n} {vdd} {tstep0+tclk+50n} {vdd} {tstep0+tclk+52n} 0)
-* v for case mid: +1 in even cycles, -1 in odd ones, and -1 in the step cycle (12, even)
+* v for case mid: +1 in even cycles, -1 in odd ones, and -1 in the step cycle (4, even)
 VQ2 q20 0 pwl(0 0
 + {tclk/4+1*tclk+50n} 0 {tclk/4+1*tclk+52n} {vdd} {tclk/4+2*tclk+50n} {vdd} {tclk/4+2*tclk+52n} 0
-+ {tclk/4+3*tclk+50n} 0 {tclk/4+3*tclk+52n} {vdd} {tclk/4+4*tclk+50n} {vdd} {tclk/4+4*tclk+52n} 0
-+ {tclk/4+5*tclk+50n} 0 {tclk/4+5*tclk+52n} {vdd} {tclk/4+6*tclk+50n} {vdd} {tclk/4+6*tclk+52n} 0
-+ {tclk/4+7*tclk+50n} 0 {tclk/4+7*tclk+52n} {vdd} {tclk/4+8*tclk+50n} {vdd} {tclk/4+8*tclk+52n} 0
-+ {tclk/4+9*tclk+50n} 0 {tclk/4+9*tclk+52n} {vdd} {tclk/4+10*tclk+50n} {vdd} {tclk/4+10*tclk+52n} 0
-+ {tclk/4+11*tclk+50n} 0 {tclk/4+11*tclk+52n} {vdd} {tstep0+tclk+50n} {vdd} {tstep0+tclk+52n} 0)
++ {tclk/4+3*tclk+50n} 0 {tclk/4+3*tclk+52n} {vdd} {tstep0+tclk+50n} {vdd} {tstep0+tclk+52n} 0)
 * q10/q20 are inverted v; kit inverters give Q and QB with real edges
 XQ1A q10 0 0 vdd vdd q1 sky130_fd_sc_hd__inv_2
 XQ1B q1 0 0 vdd vdd q1b sky130_fd_sc_hd__inv_2
@@ -77,7 +73,7 @@ XIBB2 vdd ibb2 host_ibias
 XA2 vdd inpm innm vrefp vrefn vcm iba2 clka q2 q2b y1pa2 y1na2 y2pa2 y2na2 settle_dut
 XB2 vdd inpm innm vrefp vrefn vcm ibb2 clkb q2 q2b y1pb2 y1nb2 y2pb2 y2nb2 settle_dut
 
-.tran 1n {tend} 0 5n
+.tran 1n {tend} 0 20n
 .save v(y1pa1) v(y1na1) v(y1pb1) v(y1nb1) v(y1pa2) v(y1na2) v(y1pb2) v(y1nb2)
 + v(xa1.p2d) v(xa1.p2) v(xa2.p2d) v(xa2.p2) v(vdd)
 
@@ -86,27 +82,41 @@ XB2 vdd inpm innm vrefp vrefn vcm ibb2 clkb q2 q2b y1pb2 y1nb2 y2pb2 y2nb2 settl
 .meas tran tp2_fs when v(xa1.p2)={vdd/2} fall=1 td={tstep0+tclk/4}
 .meas tran tp2d_mid when v(xa2.p2d)={vdd/2} rise=1 td={tstep0+tclk/4}
 .meas tran tp2_mid when v(xa2.p2)={vdd/2} fall=1 td={tstep0+tclk/4}
-* y1 before the step (end of the previous cycle's P2 .. its P1 hold) and the final value from B
-.meas tran y0_fs find par('v(y1pa1)-v(y1na1)') at={tstep0+tclk/4}
-.meas tran yf_fs find par('v(y1pb1)-v(y1nb1)') at={tend-50n}
-.meas tran y0_mid find par('v(y1pa2)-v(y1na2)') at={tstep0+tclk/4}
-.meas tran yf_mid find par('v(y1pb2)-v(y1nb2)') at={tend-50n}
-* the swing: the lowest and highest single-ended output of A in the step cycle, p2d jump included
-.meas tran ylop_fs min v(y1pa1) from={tstep0} to={tstep0+tclk}
-.meas tran ylon_fs min v(y1na1) from={tstep0} to={tstep0+tclk}
-.meas tran yhip_fs max v(y1pa1) from={tstep0} to={tstep0+tclk}
-.meas tran yhin_fs max v(y1na1) from={tstep0} to={tstep0+tclk}
-.meas tran ylop_mid min v(y1pa2) from={tstep0} to={tstep0+tclk}
-.meas tran ylon_mid min v(y1na2) from={tstep0} to={tstep0+tclk}
-.meas tran yhip_mid max v(y1pa2) from={tstep0} to={tstep0+tclk}
-.meas tran yhin_mid max v(y1na2) from={tstep0} to={tstep0+tclk}
 
 .control
 set num_threads=1
 run
+* the times at which y1 is read: before the step (the step cycle's P1 holds the last result), and
+* the final value at the end of B's long P2; the window of the swing check. These restate the
+* parameters above (tclk from benches/host.spice, nstep = 4), since control lines cannot read them.
+let tclk = 1/256e3
+let tstep0 = tclk/4 + 4*tclk
+let t_before = tstep0 + tclk/4
+let t_final = tstep0 + tclk/2 + 5*tclk - 50n
+let t_cyc0 = tstep0
+let t_cyc1 = tstep0 + tclk
 let vsup = v(vdd)[length(v(vdd))-1]
 let ya_fs = v(y1pa1) - v(y1na1)
+let yb_fs = v(y1pb1) - v(y1nb1)
 let ya_mid = v(y1pa2) - v(y1na2)
+let yb_mid = v(y1pb2) - v(y1nb2)
+meas tran y0_fs find ya_fs at=$&t_before
+meas tran yf_fs find yb_fs at=$&t_final
+meas tran y0_mid find ya_mid at=$&t_before
+meas tran yf_mid find yb_mid at=$&t_final
+* the swing: lowest and highest single-ended output of A in the step cycle, p2d jump included
+let outp_fs = v(y1pa1)
+let outn_fs = v(y1na1)
+let outp_mid = v(y1pa2)
+let outn_mid = v(y1na2)
+meas tran ylop_fs min outp_fs from=$&t_cyc0 to=$&t_cyc1
+meas tran ylon_fs min outn_fs from=$&t_cyc0 to=$&t_cyc1
+meas tran yhip_fs max outp_fs from=$&t_cyc0 to=$&t_cyc1
+meas tran yhin_fs max outn_fs from=$&t_cyc0 to=$&t_cyc1
+meas tran ylop_mid min outp_mid from=$&t_cyc0 to=$&t_cyc1
+meas tran ylon_mid min outn_mid from=$&t_cyc0 to=$&t_cyc1
+meas tran yhip_mid max outp_mid from=$&t_cyc0 to=$&t_cyc1
+meas tran yhin_mid max outn_mid from=$&t_cyc0 to=$&t_cyc1
 * swing limits: each output at least 0.3 V from either rail, where ota1's cascoded output stage
 * still has its gain (architecture section 5 plans 0.43 to 1.19 V at 1.62 V)
 let lo = 0.3

@@ -1,0 +1,52 @@
+# Design notes: failures met on the way, with cause and fix
+
+Each entry names the block, what failed, why, and what was changed. Figures come from
+`signoff sim signoff/ansa.toml BENCH --corner C` (schematic) unless a note says otherwise.
+
+## bias, ota1, ota2 (issue 2, first cut)
+1. **Mirrors scaled by W did not copy.** An 8/8 pfet copied a 0.8/8 diode at 1.26 uA instead of
+   2.5 uA: the kit's models are binned by W, so devices of other widths are other models. The fold
+   starved and the OTA sat with no output-branch current. Fix: every mirror is built from equal
+   unit devices (nfet lvt 0.5/20, pfet 0.8/10, cascodes 0.8/1, 0.25 uA each).
+2. **No model at L = 45 um.** The kit's bins end at L = 20 ("could not find a valid modelname").
+   Fix: series stacks (3 x 15 nfet, 2 x 12 pfet).
+3. **Sinks just outside strong inversion at ss_cold** (gm/Id 8.2 with L = 16). Fix: L = 20
+   (gm/Id at most 7.3 over the corners, ota1_ac op).
+4. **pfet sources nearly out of saturation at ss_cold** (17 mV of VSD margin): the OTA's cascodes
+   were not at the bias replica's current density. Fix: cascodes as unit copies, the bias cell's
+   triode device at L = 24 (58 mV of margin).
+5. **IBIAS and VBN as two ports of one node** cannot be written in SPICE. Fix: an always-on lvt pass
+   device (about 5 mV) from IBIAS into the diode.
+6. **False operating point in the AC deck.** The switched-capacitor nodes have no DC path; an
+   unclamped source setting CTRL's DC drove it to -0.95 V, the "off" refresh switches conducted and
+   pulled VBN to -0.73 V. Fix: DC through 1e9 H from a source clamped to 0.3..1.2 V.
+7. **Noisy AC result under signoff's HSPICE compatibility mode** with 1e12 H / 1 F elements (a
+   common-mode margin read 112 deg against 84.6 deg in a plain ngspice run). Fix: 1e9 H and 1 uF,
+   crossings searched from 1 kHz.
+8. **ota2 hold-phase margin 45 deg at tt**: with beta about 1 and only the comparator as load the
+   loop crossed at 19 MHz. Fix: 2 x 22 fF MIM between the outputs (69.8 to 73.3 deg over the
+   corners); 2 x 55 fF slowed int2 by 20 %.
+
+## Switches and capacitor arrays (issue 2, first cut)
+9. **VREFP bootstrap overstress.** The VREFP switch's bootstrap followed VREFP; at turn-on the gate
+   rose to VREFP + 0.9 VDD while the capacitor's bottom plate was still up to 1 V lower: Vgd 2.49 V
+   at ff_hot for about 5 ns. VREFP is stiff, so nothing slowed the gate. Fix: the bootstrap follows
+   the capacitor's bottom plate (Vgd 1.78 V at ff_hot). A longer bottom-plate nfet did not help.
+10. **Protection nfet gated from the bootstrap's own pfet-gate node deadlocked** (a latch: a high
+   gate kept that node low). Reverted; the stress on that device stays open (see below).
+11. **Bench pitfalls in ngspice control sections**: `<` and `>` in `let` are read as redirection
+   (use lt/gt); `meas` in a loop prints each step as a figure (window means used instead).
+
+## Comparator, clock generator, DAC driver (issue 2, first cut)
+12. **Comparator hysteresis at ff_hot** (Q held at 1 against a 1 mV input every cycle). The NAND SR
+   latch loaded the StrongARM outputs directly and its gate capacitance depended on the stored Q,
+   biasing each decision toward the last. Fix: each latch output reaches the SR latch through two
+   minimum inverters that look the same on both sides at every reset; 0.1 mV is then decided right.
+13. **The simulator's tolerance decided 1 mV wrongly.** At reltol 1e-3 (about 1.8 mV on a node at
+   VDD) 1 mV and even 10 mV decisions came out wrong; which corners failed changed with the
+   integration method. Fix in the comparator bench: method=gear, reltol=1e-5, vntol=1e-8.
+14. **A parameter named `ln` clashed with ngspice's ln()**. Fix: renamed (nw, nl, pw, pl).
+15. **Clock delay stage slow and lopsided** (first sizing, L = 6 both): P1D fell 28 ns after P1 but
+   rose 15 ns after it; 2d + g = 63 ns at tt, 94 ns at ss_cold. Cause: the pfet's lower mobility in
+   the first delay inverter. Fix: first delay inverter nfet L = 4.5, pfet L = 2; second L = 4.5.
+16. **Clock gap thin at ff_hot** (5.73 ns against the 5 ns floor with L = 6). Fix: L = 7 (7.3 ns).
