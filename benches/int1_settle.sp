@@ -8,11 +8,13 @@ Ansa int1 settling: a full-scale step and a mid-rail step, at real clocks, time 
 * Each case runs twice: instance A at the real clock, instance B with its clock stopped in the
 * step cycle's P2, held 10x longer; B's y1 at the end of that phase is the final value. The time
 * runs from A's P2D rising to the last exit from +/-0.1 % of the step around the final value,
-* within A's P2. Nothing is printed unless the step is its nominal size +/-2 %, both outputs stay
-* inside the swing, and A ends its P2 inside the band.
+* within A's P2. Nothing is printed unless the step is its nominal size +/-2 %, both outputs start
+* and end inside the swing, and A ends its P2 inside the band.
 * Each instance is int1 with its bias cell, clock generator and DAC driver, loaded by int2 (its
 * next stage); v comes from the bench through kit inverters in place of the comparator.
 .param vstart=1 tramp=1n
+* the input's common mode relative to VCM (0 unless a row sets it: issue 4, case 2)
+.param uicm=0
 .include host.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
@@ -48,12 +50,13 @@ XEN1 en0 0 0 vdd vdd en1 sky130_fd_sc_hd__inv_2
 XEN2 en1 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 XAND clka en 0 0 vdd vdd clkb sky130_fd_sc_hd__and2_2
 
-* v for case fs: +1 until the step cycle's P1, -1 for that cycle, +1 after (changes 50 ns after CLK rises)
-VQ1 q10 0 pwl(0 0 {tstep0+50n} 0 {tstep0+52n} {vdd} {tstep0+tclk+50n} {vdd} {tstep0+tclk+52n} 0)
-* v for case mid: +1 in even cycles, -1 in odd ones, and -1 in the step cycle (4, even)
+* v for case fs: +1 until the step cycle's P1, -1 from then to the end (it changes 50 ns after CLK
+* rises, as the comparator's would; B's long P2 must see one v throughout)
+VQ1 q10 0 pwl(0 0 {tstep0+50n} 0 {tstep0+52n} {vdd})
+* v for case mid: +1 in even cycles, -1 in odd ones, and -1 from the step cycle (4, even) on
 VQ2 q20 0 pwl(0 0
 + {tclk/4+1*tclk+50n} 0 {tclk/4+1*tclk+52n} {vdd} {tclk/4+2*tclk+50n} {vdd} {tclk/4+2*tclk+52n} 0
-+ {tclk/4+3*tclk+50n} 0 {tclk/4+3*tclk+52n} {vdd} {tstep0+tclk+50n} {vdd} {tstep0+tclk+52n} 0)
++ {tclk/4+3*tclk+50n} 0 {tclk/4+3*tclk+52n} {vdd})
 * q10/q20 are inverted v; kit inverters give Q and QB with real edges
 XQ1A q10 0 0 vdd vdd q1 sky130_fd_sc_hd__inv_2
 XQ1B q1 0 0 vdd vdd q1b sky130_fd_sc_hd__inv_2
@@ -61,13 +64,13 @@ XQ2A q20 0 0 vdd vdd q2 sky130_fd_sc_hd__inv_2
 XQ2B q2 0 0 vdd vdd q2b sky130_fd_sc_hd__inv_2
 
 * case fs
-XINF inpf innf host_input uin=1
+XINF inpf innf host_input uin=1 uicm={uicm}
 XIBA1 vdd iba1 host_ibias
 XIBB1 vdd ibb1 host_ibias
 XA1 vdd inpf innf vrefp vrefn vcm iba1 clka q1 q1b y1pa1 y1na1 y2pa1 y2na1 settle_dut
 XB1 vdd inpf innf vrefp vrefn vcm ibb1 clkb q1 q1b y1pb1 y1nb1 y2pb1 y2nb1 settle_dut
 * case mid
-XINM inpm innm host_input uin=0
+XINM inpm innm host_input uin=0 uicm={uicm}
 XIBA2 vdd iba2 host_ibias
 XIBB2 vdd ibb2 host_ibias
 XA2 vdd inpm innm vrefp vrefn vcm iba2 clka q2 q2b y1pa2 y1na2 y2pa2 y2na2 settle_dut
@@ -104,36 +107,45 @@ meas tran y0_fs find ya_fs at=$&t_before
 meas tran yf_fs find yb_fs at=$&t_final
 meas tran y0_mid find ya_mid at=$&t_before
 meas tran yf_mid find yb_mid at=$&t_final
-* the swing: lowest and highest single-ended output of A in the step cycle, p2d jump included
+* the swing: each single-ended output before the step (A) and at its final value (B) must lie
+* inside the OTA's swing; the p2d jump's extremes in the step cycle are printed for the datasheet
+* (the outputs follow the summing nodes down or up before the OTA acts: a real transient, inside
+* the settling time that is measured)
 let outp_fs = v(y1pa1)
 let outn_fs = v(y1na1)
 let outp_mid = v(y1pa2)
 let outn_mid = v(y1na2)
-meas tran ylop_fs min outp_fs from=$&t_cyc0 to=$&t_cyc1
-meas tran ylon_fs min outn_fs from=$&t_cyc0 to=$&t_cyc1
-meas tran yhip_fs max outp_fs from=$&t_cyc0 to=$&t_cyc1
-meas tran yhin_fs max outn_fs from=$&t_cyc0 to=$&t_cyc1
-meas tran ylop_mid min outp_mid from=$&t_cyc0 to=$&t_cyc1
-meas tran ylon_mid min outn_mid from=$&t_cyc0 to=$&t_cyc1
-meas tran yhip_mid max outp_mid from=$&t_cyc0 to=$&t_cyc1
-meas tran yhin_mid max outn_mid from=$&t_cyc0 to=$&t_cyc1
+let outpb_fs = v(y1pb1)
+let outnb_fs = v(y1nb1)
+let outpb_mid = v(y1pb2)
+let outnb_mid = v(y1nb2)
+meas tran p0_fs find outp_fs at=$&t_before
+meas tran n0_fs find outn_fs at=$&t_before
+meas tran pf_fs find outpb_fs at=$&t_final
+meas tran nf_fs find outnb_fs at=$&t_final
+meas tran p0_mid find outp_mid at=$&t_before
+meas tran n0_mid find outn_mid at=$&t_before
+meas tran pf_mid find outpb_mid at=$&t_final
+meas tran nf_mid find outnb_mid at=$&t_final
+meas tran jump_lop_fs min outp_fs from=$&t_cyc0 to=$&t_cyc1
+meas tran jump_lon_fs min outn_fs from=$&t_cyc0 to=$&t_cyc1
+meas tran jump_hip_fs max outp_fs from=$&t_cyc0 to=$&t_cyc1
+meas tran jump_hin_fs max outn_fs from=$&t_cyc0 to=$&t_cyc1
 * swing limits: each output at least 0.3 V from either rail, where ota1's cascoded output stage
-* still has its gain (architecture section 5 plans 0.43 to 1.19 V at 1.62 V)
+* keeps its gain (architecture section 5 plans 0.43 to 1.19 V at 1.62 V)
 let lo = 0.3
 let hi = vsup - 0.3
-let ylo_fs = (ylop_fs + ylon_fs - abs(ylop_fs - ylon_fs))/2
-let yhi_fs = (yhip_fs + yhin_fs + abs(yhip_fs - yhin_fs))/2
-let ylo_mid = (ylop_mid + ylon_mid - abs(ylop_mid - ylon_mid))/2
-let yhi_mid = (yhip_mid + yhin_mid + abs(yhip_mid - yhin_mid))/2
-echo "swing_lo_fs_v = $&ylo_fs"
-echo "swing_hi_fs_v = $&yhi_fs"
-echo "swing_lo_mid_v = $&ylo_mid"
-echo "swing_hi_mid_v = $&yhi_mid"
+let inside_fs = (p0_fs ge lo) and (p0_fs le hi) and (n0_fs ge lo) and (n0_fs le hi) and (pf_fs ge lo) and (pf_fs le hi) and (nf_fs ge lo) and (nf_fs le hi)
+let inside_mid = (p0_mid ge lo) and (p0_mid le hi) and (n0_mid ge lo) and (n0_mid le hi) and (pf_mid ge lo) and (pf_mid le hi) and (nf_mid ge lo) and (nf_mid le hi)
+let jlo = (jump_lop_fs + jump_lon_fs - abs(jump_lop_fs - jump_lon_fs))/2
+let jhi = (jump_hip_fs + jump_hin_fs + abs(jump_hip_fs - jump_hin_fs))/2
+echo "jump_lo_fs_v = $&jlo"
+echo "jump_hi_fs_v = $&jhi"
 * case fs
 let step = yf_fs - y0_fs
 let band = 0.001 * abs(step)
 let err_fs = abs(ya_fs - yf_fs)
-let ok = (abs(step - 0.4) le 0.008) and (ylo_fs ge lo) and (yhi_fs le hi)
+let ok = (abs(step - 0.4) le 0.008) and inside_fs
 echo "step_fs_v = $&step"
 if ok
   meas tran tin_fs when err_fs=$&band cross=last from=$&tp2d_fs to=$&tp2_fs
@@ -152,7 +164,7 @@ end
 let step = yf_mid - y0_mid
 let band = 0.001 * abs(step)
 let err_mid = abs(ya_mid - yf_mid)
-let ok = (abs(step - 0.2) le 0.004) and (ylo_mid ge lo) and (yhi_mid le hi)
+let ok = (abs(step - 0.2) le 0.004) and inside_mid
 echo "step_mid_v = $&step"
 if ok
   meas tran tin_mid when err_mid=$&band cross=last from=$&tp2d_mid to=$&tp2_mid

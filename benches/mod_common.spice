@@ -3,6 +3,8 @@
 * 200 ohm, IBIAS from the host's kit pfet mirror, CLK from kit inverters, the input through
 * 10 kohm per side; DOUT drives a 50 fF host input. Settles 32 cycles, then measures 256.
 .param vstart=1 tramp=1n
+* the input's common mode relative to VCM (0 unless a row sets it: issue 4, case 2)
+.param uicm=0
 .param ncyc_settle=32 ncyc_meas=256
 .param tstop={(ncyc_settle+ncyc_meas)*tclk}
 .include host.spice
@@ -15,18 +17,18 @@ XIB vdd ibh host_ibias
 VMIB ibh ibias 0
 XREF vrefp vrefn vcm host_refs
 XCLK vdd clk host_clk
-XIN inp inn host_input uin={uin}
+XIN inp inn host_input uin={uin} uicm={uicm}
 XDUT vdd_ip 0 inp inn vrefp vrefn vcm ibias clk dout ansa_mod
 * the host's DOUT input and its wire
 CDOUT dout 0 50f
 
-* supply current over the 256 measured cycles, the IP's VDD pin plus its IBIAS pin
-.meas tran idd_pin avg i(vmdd) from={ncyc_settle*tclk} to={tstop}
-.meas tran ibias_pin avg i(vmib) from={ncyc_settle*tclk} to={tstop}
-.meas tran idd_ua param='(idd_pin+ibias_pin)*1e6'
-
 .tran {tclk/32} {tstop}
-.options reltol=1e-4
+* reltol 1e-3 (ngspice's default). At this tolerance the comparator's decisions on |y2| below about
+* 30 mV are numerically perturbed (benches/comp.sp needs 1e-5 to decide 1 mV), but the row's figure
+* does not rest on them: over N cycles, mean(v) - u = -(y1[N] - y1[0])/(a1 N) from int1's charge
+* balance, whatever the comparator decides. Cross-check (docs/design-notes.md): mod_tt at tt gave
+* mean_error 0 and idd 7.46 uA at 1e-3 (4 min), 0 and 7.49 uA at 1e-4 (20 min).
+.options reltol=1e-3
 .save v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vmdd) i(vmib)
 + v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
 
@@ -34,6 +36,15 @@ CDOUT dout 0 50f
 .control
 set num_threads=1
 run
+* supply current over the 256 measured cycles (32 to 288, whole clock periods), the IP's VDD pin
+* plus its IBIAS pin; the clock is 256 kHz (benches/host.spice)
+let tclk = 1/256e3
+let t_from = 32*tclk
+let t_to = 288*tclk
+meas tran idd_pin avg i(vmdd) from=$&t_from to=$&t_to
+meas tran ibias_pin avg i(vmib) from=$&t_from to=$&t_to
+let idd = (idd_pin + ibias_pin)*1e6
+echo "idd_ua = $&idd"
 linearize v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
 let clk = v(clk)
 let dout = v(dout)
