@@ -1,9 +1,9 @@
 Ansa int1 settling: a full-scale step and a mid-rail step, at real clocks, time to 0.1 %
 * Row: int1_settling (settle_time_us, printed once for each case; both are judged).
 * Built as architecture section 6 and review finding R4 say:
-*  case fs : u = +FS, v = +1 for 4 cycles (no net charge, the common mode settles), then one cycle
+*  case fs : u = +FS, v = +1 for 12 cycles (no net charge, the common mode settles from the operating point), then one cycle
 *            of v = -1: the bottom plates of Cs1 jump 0.8 V per side and y1 steps 0 -> +0.4 V.
-*  case mid: u = 0 (input switches at mid-rail), v = +1, -1, ... for 4 cycles (y1 back to 0),
+*  case mid: u = 0 (input switches at mid-rail), v = +1, -1, ... for 12 cycles (y1 back to 0),
 *            then v = -1: y1 steps 0 -> +0.2 V.
 * Each case runs twice: instance A at the real clock, instance B with its clock stopped in the
 * step cycle's P2, held 10x longer; B's y1 at the end of that phase is the final value. The time
@@ -23,7 +23,7 @@ Ansa int1 settling: a full-scale step and a mid-rail step, at real clocks, time 
 .include ../cells/dacdrv.spice
 .options reltol=1e-5 vntol=1e-6
 
-.param nstep=4
+.param nstep=12
 .param tstep0={tclk/4+nstep*tclk}
 .param tend={tstep0+tclk/2+5*tclk}
 
@@ -53,10 +53,14 @@ XAND clka en 0 0 vdd vdd clkb sky130_fd_sc_hd__and2_2
 * v for case fs: +1 until the step cycle's P1, -1 from then to the end (it changes 50 ns after CLK
 * rises, as the comparator's would; B's long P2 must see one v throughout)
 VQ1 q10 0 pwl(0 0 {tstep0+50n} 0 {tstep0+52n} {vdd})
-* v for case mid: +1 in even cycles, -1 in odd ones, and -1 from the step cycle (4, even) on
+* v for case mid: +1 in even cycles, -1 in odd ones, and -1 from the step cycle (12, even) on
 VQ2 q20 0 pwl(0 0
 + {tclk/4+1*tclk+50n} 0 {tclk/4+1*tclk+52n} {vdd} {tclk/4+2*tclk+50n} {vdd} {tclk/4+2*tclk+52n} 0
-+ {tclk/4+3*tclk+50n} 0 {tclk/4+3*tclk+52n} {vdd})
++ {tclk/4+3*tclk+50n} 0 {tclk/4+3*tclk+52n} {vdd} {tclk/4+4*tclk+50n} {vdd} {tclk/4+4*tclk+52n} 0
++ {tclk/4+5*tclk+50n} 0 {tclk/4+5*tclk+52n} {vdd} {tclk/4+6*tclk+50n} {vdd} {tclk/4+6*tclk+52n} 0
++ {tclk/4+7*tclk+50n} 0 {tclk/4+7*tclk+52n} {vdd} {tclk/4+8*tclk+50n} {vdd} {tclk/4+8*tclk+52n} 0
++ {tclk/4+9*tclk+50n} 0 {tclk/4+9*tclk+52n} {vdd} {tclk/4+10*tclk+50n} {vdd} {tclk/4+10*tclk+52n} 0
++ {tclk/4+11*tclk+50n} 0 {tclk/4+11*tclk+52n} {vdd})
 * q10/q20 are inverted v; kit inverters give Q and QB with real edges
 XQ1A q10 0 0 vdd vdd q1 sky130_fd_sc_hd__inv_2
 XQ1B q1 0 0 vdd vdd q1b sky130_fd_sc_hd__inv_2
@@ -80,25 +84,26 @@ XB2 vdd inpm innm vrefp vrefn vcm ibb2 clkb q2 q2b y1pb2 y1nb2 y2pb2 y2nb2 settl
 .save v(y1pa1) v(y1na1) v(y1pb1) v(y1nb1) v(y1pa2) v(y1na2) v(y1pb2) v(y1nb2)
 + v(xa1.p2d) v(xa1.p2) v(xa2.p2d) v(xa2.p2) v(vdd)
 
-* A's P2D rising and P2 falling in the step cycle (the clock generator's own phases)
-.meas tran tp2d_fs when v(xa1.p2d)={vdd/2} rise=1 td={tstep0+tclk/4}
-.meas tran tp2_fs when v(xa1.p2)={vdd/2} fall=1 td={tstep0+tclk/4}
-.meas tran tp2d_mid when v(xa2.p2d)={vdd/2} rise=1 td={tstep0+tclk/4}
-.meas tran tp2_mid when v(xa2.p2)={vdd/2} fall=1 td={tstep0+tclk/4}
 
 .control
 set num_threads=1
 run
 * the times at which y1 is read: before the step (the step cycle's P1 holds the last result), and
 * the final value at the end of B's long P2; the window of the swing check. These restate the
-* parameters above (tclk from benches/host.spice, nstep = 4), since control lines cannot read them.
+* parameters above (tclk from benches/host.spice, nstep = 12), since control lines cannot read them.
 let tclk = 1/256e3
-let tstep0 = tclk/4 + 4*tclk
+let tstep0 = tclk/4 + 12*tclk
 let t_before = tstep0 + tclk/4
 let t_final = tstep0 + tclk/2 + 5*tclk - 50n
 let t_cyc0 = tstep0
 let t_cyc1 = tstep0 + tclk
 let vsup = v(vdd)[length(v(vdd))-1]
+let vhalf = vsup/2
+* A's P2D rising and P2 falling in the step cycle (the clock generator's own phases)
+meas tran tp2d_fs when v(xa1.p2d)=$&vhalf rise=1 td=$&t_before
+meas tran tp2_fs when v(xa1.p2)=$&vhalf fall=1 td=$&t_before
+meas tran tp2d_mid when v(xa2.p2d)=$&vhalf rise=1 td=$&t_before
+meas tran tp2_mid when v(xa2.p2)=$&vhalf fall=1 td=$&t_before
 let ya_fs = v(y1pa1) - v(y1na1)
 let yb_fs = v(y1pb1) - v(y1nb1)
 let ya_mid = v(y1pa2) - v(y1na2)

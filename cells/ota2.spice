@@ -48,10 +48,13 @@ XCC2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ---- switched-capacitor CMFB ----
 .subckt ota2_cmfb VDD VSS OUTP OUTN CTRL VCM VBN P1 P1B P2 P2B
-* Sense caps: 4 x 4 um MIM (about 37 fF) each, bottom plate on the driven output, top on CTRL;
-* the sinks' gates (2 x 10 um^2) divide the CM signal by about 2.
-XCS1 CTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCS2 CTRL OUTN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Sense caps: 6 x 6 um MIM (about 80 fF) each, bottom plate on the driven output, top on CTRL.
+* 4 x 4 (37 fF) left the output common mode 53 mV high through P1 at ff_hot: the refresh
+* switches' charge on CTRL at P2's fall, divided by the sense caps (docs/design-notes.md). At
+* 80 fF the P1 shift is 22 mV (startup bench, ff_hot). The sinks' gates divide the CM signal by
+* about 1.3.
+XCS1 CTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCS2 CTRL OUTN sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Refresh caps: 3 x 3 um MIM (about 22 fF), about half the sense caps: the CM error falls by
 * about a third each clock cycle, with little load on the outputs.
 XCR1 RT1 RB1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3

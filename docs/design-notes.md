@@ -50,3 +50,32 @@ Each entry names the block, what failed, why, and what was changed. Figures come
    rose 15 ns after it; 2d + g = 63 ns at tt, 94 ns at ss_cold. Cause: the pfet's lower mobility in
    the first delay inverter. Fix: first delay inverter nfet L = 4.5, pfet L = 2; second L = 4.5.
 16. **Clock gap thin at ff_hot** (5.73 ns against the 5 ns floor with L = 6). Fix: L = 7 (7.3 ns).
+
+## Whole modulator and its benches (issue 2)
+17. **Measures on `par()` expressions found nothing.** ngspice makes a hidden source for each
+   `par('...')` in a `.meas`, and the deck's `.save` list left its vector out. Fix: differences
+   and windows computed with `let` and `meas` in the control section. Results of `.meas` lines in
+   the netlist are not vectors in the control section either, so the control lines restate the
+   few times they need (the clock is 256 kHz).
+18. **`.meas ... param=` failed under signoff's compatibility mode** ("insertnumber: fails", the
+   supply current came out unmeasured though printed once). Fix: computed with `let` and `echo`.
+19. **int1_settle's instance B saw v change in its long phase.** The bench's v went back to +1 one
+   period after the step, which fell inside B's 10x phase, so B's final value was that of v = +1
+   and the step measured 0. Fix: v stays at -1 from the step cycle to the end.
+20. **The p2d jump takes y1 near the rail.** In the full-scale step, Cs1's bottom plate falls
+   0.8 V and, before ota1 acts, the summing node and (through Ci1) the output follow: Y1P dipped
+   to 0.13 V at tt. This is a transient inside the settling time that is measured; the bench
+   checks that each output starts and ends inside the swing (0.3 V from either rail) and prints
+   the jump's extremes (jump_lo_fs_v, jump_hi_fs_v) for the datasheet.
+21. **ota2's output common mode 53 mV high through P1 at ff_hot** (startup row missed: 52.4 mV
+   against 50). The refresh switches' charge, left on CTRL as P2 falls, divided by 2 x 37 fF sense
+   caps, holds the common mode off until P2 reconnects the refresh caps. Fix: sense caps 2 x 80 fF
+   (22 mV at ff_hot); ota2's p2 loop then crosses at 0.79 MHz at ss_hot (was 0.85), so int2 reaches
+   1 % about 40 ns after its phase ends by the sizing arithmetic (docs/sizing.md).
+22. **Simulator tolerance and the comparator in the whole loop.** At reltol 1e-3, 27 of 256
+   decisions at tt disagreed with the sign of y2 (all with |y2| < 30 mV); at 1e-4 none did, and at
+   3e-4 17 did. The mean error was 0 at both 1e-3 and 1e-4 (tt, -0.5 FS, 288 cycles), 0.0078 at
+   3e-4; idd 7.46 and 7.49 uA. Runs take 4 min at 1e-3 and 20 min at 1e-4. The figure rests on
+   int1's charge balance, not on the decisions (mean(v) - u = -(y1[N] - y1[0])/(a1 N)), so the
+   whole-modulator benches run at 1e-3 and say so; block benches that judge decisions or settling
+   (comp, int1_settle) run at 1e-5.

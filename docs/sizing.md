@@ -55,8 +55,15 @@ int2's errors reach the output shaped by the loop (first order at least: in-band
 | load | CL = Cext + Ci2(1 − β) (Cext: comparator, CMFB, 2 · 44 fF differential cap) | 0.52 pF |
 | gm, bench | gm/Id = 23.7 at 0.245 uA (ota2_ac op, ss_hot) | 5.8 uS |
 | τ | CL/(β·gm) = 0.52 pF/(0.56 · 5.8 uS) | 159 ns |
-| τ, bench | 1/(2π·0.852 MHz) (p2 loop, ota2_ac, ss_hot) | 187 ns |
+| τ, bench | 1/(2π·0.852 MHz) (p2 loop, ota2_ac, ss_hot, 37 fF CMFB sense caps) | 187 ns |
 | 1 % | 1.01 + 4.6 · 0.187 | 1.87 us < 1.9 us |
+| τ, bench | 1/(2π·0.788 MHz) (p2 loop, ota2_ac, ss_hot, 80 fF sense caps, the cell as it stands) | 202 ns |
+| 1 % | 1.01 + 4.6 · 0.202 | 1.94 us: 2 % over the 1.9 us phase |
+
+The sense caps went from 37 to 80 fF to hold ota2's output common mode through P1 at ff_hot
+(docs/design-notes.md); int2 now reaches 1 % about 40 ns after P2 ends, by this arithmetic, at
+ss_hot. int2's error is shaped by the loop; its effect on SNDR comes with the model (issue 3),
+and a 0.75 uA tail (3 units) is the fix if it matters there.
 
 0.5 uA is the lowest tail in 0.25 uA units (0.25 uA would take 3.7 us). Sources 2 × 0.5 uA, output
 branches 2 × 0.25 uA: 1.0 uA. Bench: ota2_idd_ua = 0.98 (tt), 0.94 (ss_cold), 0.97 (ss_hot), 1.00
