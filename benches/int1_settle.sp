@@ -8,8 +8,9 @@ Ansa int1 settling: a full-scale step and a mid-rail step, at real clocks, time 
 * Each case runs twice: instance A at the real clock, instance B with its clock stopped in the
 * step cycle's P2, held 10x longer; B's y1 at the end of that phase is the final value. The time
 * runs from A's P2D rising to the last exit from +/-0.1 % of the step around the final value,
-* within A's P2. Nothing is printed unless the step is its nominal size +/-2 %, both outputs start
-* and end inside the swing, and A ends its P2 inside the band.
+* within A's P2, which ends as A's CLK rises again. Nothing is printed unless the step is its
+* nominal size +/-2 %, both outputs start and end inside the swing, and A ends its P2 inside the
+* band.
 * Each instance is int1 with its bias cell, clock generator and DAC driver, loaded by int2 (its
 * next stage); v comes from the bench through kit inverters in place of the comparator.
 .param vstart=1 tramp=1n
@@ -81,7 +82,7 @@ XA2 vdd inpm innm vrefp vrefn vcm iba2 clka q2 q2b y1pa2 y1na2 y2pa2 y2na2 settl
 XB2 vdd inpm innm vrefp vrefn vcm ibb2 clkb q2 q2b y1pb2 y1nb2 y2pb2 y2nb2 settle_dut
 
 .tran 1n {tend} 0 20n
-.save v(y1pa1) v(y1na1) v(y1pb1) v(y1nb1) v(y1pa2) v(y1na2) v(y1pb2) v(y1nb2)
+.save v(clka) v(y1pa1) v(y1na1) v(y1pb1) v(y1nb1) v(y1pa2) v(y1na2) v(y1pb2) v(y1nb2)
 + v(xa1.p2d) v(xa1.p2) v(xa2.p2d) v(xa2.p2) v(vdd)
 
 
@@ -99,11 +100,16 @@ let t_cyc0 = tstep0
 let t_cyc1 = tstep0 + tclk
 let vsup = v(vdd)[length(v(vdd))-1]
 let vhalf = vsup/2
-* A's P2D rising and P2 falling in the step cycle (the clock generator's own phases)
+* A's P2D rising in the step cycle (the clock generator's own phase, at half the supply), and the
+* end of the integration phase: the next rise of A's CLK, a few ns before P2 starts to fall. As P2
+* falls the summing-node and CMFB switches release their channel charge, and the CMFB switches on
+* the two outputs (at different voltages) release different charges: no settling error, and B,
+* whose P2 does not end, has none. CLK rises at tclk/4 + k tclk (benches/host.spice).
+let t_inp2 = tstep0 + 0.75*tclk
 meas tran tp2d_fs when v(xa1.p2d)=$&vhalf rise=1 td=$&t_before
-meas tran tp2_fs when v(xa1.p2)=$&vhalf fall=1 td=$&t_before
+meas tran tp2_fs when v(clka)=$&vhalf rise=1 td=$&t_inp2
 meas tran tp2d_mid when v(xa2.p2d)=$&vhalf rise=1 td=$&t_before
-meas tran tp2_mid when v(xa2.p2)=$&vhalf fall=1 td=$&t_before
+meas tran tp2_mid when v(clka)=$&vhalf rise=1 td=$&t_inp2
 let ya_fs = v(y1pa1) - v(y1na1)
 let yb_fs = v(y1pb1) - v(y1nb1)
 let ya_mid = v(y1pa2) - v(y1na2)

@@ -1,6 +1,9 @@
 * ansa_mod: the whole modulator, the top level (included by the decks, never listed as a cell).
 * Ports: VDD VSS INP INN VREFP VREFN VCM IBIAS CLK DOUT.
-*   INP, INN     differential input, u = (INP - INN)/(VREFP - VREFN), |u| < 0.8 for stability
+*   INP, INN     differential input, u = (INP - INN)/(VREFP - VREFN), |u| < 0.8 for stability;
+*                input common mode (INP + INN)/2 within VCM +/- 0.1 V: it sets ota1's summing
+*                nodes at 2 VCM - (INP + INN)/2 (issue 4, case 2; rows dc_mean_input_cm and
+*                int1_settling_input_cm)
 *   VREFP, VREFN full-scale reference, VCM +/- 0.4 V (0.8 V differential), from the host
 *   VCM          VDD/2 from the host
 *   IBIAS        sinks 0.5 uA from the host (compliance: its diode voltage up to VDD - 0.35 V)

@@ -24,7 +24,7 @@ v = sign(y2); NTF = (1 - z^-1)^2. Full scale is VREFP - VREFN = 0.8 V differenti
 | port | what |
 |---|---|
 | VDD, VSS | 1.62 to 1.98 V |
-| INP, INN | differential input, u = (INP - INN)/(VREFP - VREFN); input common mode (INP + INN)/2 within VCM +/- ICM_RANGE (issue 4, case 2: it sets ota1's summing-node common mode at 2 VCM - (INP + INN)/2) |
+| INP, INN | differential input, u = (INP - INN)/(VREFP - VREFN); input common mode (INP + INN)/2 within VCM +/- 0.1 V (issue 4, case 2: it sets ota1's summing-node common mode at 2 VCM - (INP + INN)/2) |
 | VREFP, VREFN | VCM +/- 0.4 V from the host |
 | VCM | VDD/2 from the host |
 | IBIAS | sinks 0.5 uA; works from its diode voltage up to VDD - 0.35 V |

@@ -1,0 +1,103 @@
+# Ansa datasheet (first cut, schematic)
+
+Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 for a
+microcontroller's housekeeping ADC. Every figure here is from the schematic (kit transistors and
+MIM capacitors, junction areas on every MOSFET, estimated wire loads between blocks), simulated in
+ngspice, and names the run that made it. Nothing here is from a layout or from the model yet.
+
+## Operating conditions and ports
+
+| item | value |
+|---|---|
+| supply | 1.62 to 1.98 V, -40 to 85 C |
+| clock | 256 kHz, 50 % duty (CLK) |
+| band, OSR | 20 Hz to 1 kHz, 128 |
+| full scale | VREFP - VREFN = 0.8 V differential, VREFP/VREFN = VCM +/- 0.4 V from the host |
+| VCM | VDD/2 from the host |
+| input | u = (INP - INN)/0.8 V; common mode (INP + INN)/2 within VCM +/- 0.1 V (see below) |
+| bias | IBIAS sinks 0.5 uA; compliance from its diode voltage (0.71 to 0.80 V, bias_op) up to VDD - 0.35 V |
+| output | DOUT = v, valid from 1 us after CLK rises until the next rise |
+
+Input common mode: Cs1 samples the input against VCM and then moves to references centred on VCM,
+so ota1's summing nodes settle at 2 VCM - (INP + INN)/2; the nfet input pair's tail headroom (0.30 V
+against a 0.22 V VDSAT at ss_cold with the inputs at VCM) and the summing-node switches (Ron under
+50 kohm up to 0.95 V at ss_cold) bound it. The stated range, VCM +/- 0.1 V, is held by the rows
+dc_mean_input_cm and int1_settling_input_cm. A single-ended source (INN at VCM) is outside it for
+|u| > 0.25 and needs the host's buffer to centre the input.
+
+## Results
+
+ROWS_TABLE
+
+## Block figures (design benches, `signoff sim signoff/ansa.toml BENCH --corner C`, schematic)
+
+Run: `signoff sim signoff/ansa.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen startup --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/signoff/small` (2026-12-23).
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ota1 DC gain (dB) | 80.0 | 78.9 | 77.4 | 80.1 |
+| ota1 phase margin, worse phase (deg) | 77.2 | 80.4 | 81.4 | 75.4 |
+| ota1 CM loop phase margin (deg) | 91.5 | 95.5 | 94.7 | 90.7 |
+| ota1 unity-gain, p2 loop (MHz) | 4.23 | 4.34 | 3.18 | 4.21 |
+| ota1 supply current (uA) | 4.90 | 4.72 | 4.85 | 4.99 |
+| ota2 DC gain (dB) | 80.1 | 79.2 | 77.5 | 80.1 |
+| ota2 phase margin, worse phase (deg) | 75.4 | 75.0 | 77.1 | 74.5 |
+| ota2 CM loop phase margin (deg) | 82.0 | 83.7 | 83.8 | 81.9 |
+| ota2 supply current (uA) | 0.98 | 0.94 | 0.97 | 1.00 |
+| bias cell with IBIAS (uA) | 1.24 | 1.18 | 1.21 | 1.25 |
+| bootstrapped TG Ron, 0.3 to 1.3 V, max (kohm) | 1.77 | 1.71 | 2.69 | 1.82 |
+| VREFN switch Ron, max (kohm) | 1.61 | 2.78 | 3.52 | 1.32 |
+| VCM and summing-node switch Ron at VCM (kohm) | 0.97 | 2.03 | 1.94 | 0.76 |
+| highest V across any bootstrap device (V) | 1.96 | 2.01 | 2.02 | 2.11 |
+| clock delay d / gap g (ns) | 8.8 / 9.2 | 12.3 / 12.9 | 14.1 / 14.8 | 6.9 / 7.3 |
+| charge transfer, P2D rise to P2 fall (us) | 1.924 | 1.912 | 1.907 | 1.930 |
+| clock generator + DAC driver current (uA) | 0.58 | 0.51 | 0.52 | 0.91 |
+| comparator: decides 1 mV in (ns) / current (uA) | 0.69 / 0.025 | 1.47 / 0.021 | 1.18 / 0.024 | 0.47 / 0.136 |
+| start-up: worst output CM error, 32nd cycle (mV) | 13.5 | 7.3 | 5.2 | 33.5 |
+
+The Ron limit (architecture section 3) is 50 kohm with 1 pF wherever a switch passes a signal;
+every switch type is under 4 kohm at every corner over 0.3 to 1.3 V. The bootstrap's protection
+nfet holds up to 2.0 V (ss_cold) to 2.1 V (ff_hot) drain to source with the switch off and no
+current; that stands open on signoff/pending (bootstrap-stress).
+
+## Design choices and their reasons
+
+- **Boser-Wooley loop, both integrators delaying** (a1 = 1/4, a2 = 1/2, c2 = 1/4): NTF =
+  (1 - z^-1)^2, ideal SQNR 84.7 dB at -6 dBFS, integrator outputs within 0.68 and 0.52 FS
+  (architecture section 1). One Cs1 serves input and DAC, so capacitor mismatch gives no gain error.
+- **Bottom-plate sampling on delayed phases** (P1D, P2D): the top-plate switches open first, so
+  the signal-dependent charge of the bottom-plate switches does not reach the summing node.
+- **All switch nfets nfet_01v8_lvt, bootstrapped gates on the input, y1 and VREFP switches**: at
+  ss_cold a plain transmission gate is off from 0.9 to 1.2 V (review R1). The bootstrap follows the
+  capacitor's side for the VREFP switch, so its gate never rises VDD above the far side
+  (docs/design-notes.md, note 9).
+- **ota1 folded cascode, lvt input pair in weak inversion, 2.5 uA tail**: the tail is the lowest
+  that slews Cs1's 0.86 pC per side and settles to 0.1 % in 1.9 us at 85 C (docs/sizing.md); weak
+  inversion gives the most gm for the current. Sources and sinks in strong inversion with long L
+  keep their noise below the pair's (review R3). 48 um^2 pair devices for 1/f noise and offset.
+- **Unit-device mirrors** (0.25 uA units): the kit's models are binned by width, so a wider
+  device does not copy a narrow one (note 1).
+- **Switched-capacitor CMFB**: no static current and no continuous-time amplifier; the refresh
+  caps carry VCM - VBN. Sense caps of 80 fF hold the common mode through P1 (note 21).
+- **StrongARM comparator with SR latch**: no static current (0.02 uA at tt); inverters isolate
+  the latch from the SR latch's state-dependent load (note 12).
+- **Cross-coupled NOR clock generator with long-L delays**: 2d + g from 22 to 43 ns (under 50 ns)
+  leaves at least 1.907 us of charge transfer.
+
+## Supply current
+
+Whole modulator at tt, 1.8 V, 27 C, with IBIAS (mod_tt, schematic): IDD_TT uA. Budget by block
+(design benches above, tt): ota1 4.90, ota2 0.98, bias 1.24 (with IBIAS), clock generator and
+DAC driver 0.58, comparator 0.03, bootstraps 0.02; the rest is the switches' gate charge.
+
+## Main curve
+
+![bitstream running mean and integrator outputs at tt](img/mod_tt.png)
+
+`make run` (signoff sim signoff/ansa.toml mod_tt --corner tt, then measure/plot_mod.py): the
+bitstream's running mean from cycle 32 for a DC input of -0.5 FS, and both integrators' outputs.
+
+## Not yet done
+
+The model (SNDR, noise from .noise), the decimator, the layout and extraction, and the planted
+faults that need them are on `signoff/pending`.
