@@ -23,12 +23,12 @@ XDUT vdd_ip 0 inp inn vrefp vrefn vcm ibias clk dout ansa_mod
 CDOUT dout 0 50f
 
 .tran {tclk/32} {tstop}
-* reltol 1e-3 (ngspice's default). At this tolerance the comparator's decisions on |y2| below about
-* 30 mV are numerically perturbed (benches/comp.sp needs 1e-5 to decide 1 mV), but the row's figure
-* does not rest on them: over N cycles, mean(v) - u = -(y1[N] - y1[0])/(a1 N) from int1's charge
-* balance, whatever the comparator decides. Cross-check (docs/design-notes.md): mod_tt at tt gave
-* mean_error 0 and idd 7.46 uA at 1e-3 (4 min), 0 and 7.49 uA at 1e-4 (20 min).
-.options reltol=1e-3
+* reltol 1e-3 with trtol 1 (the truncation-error bound 7 times tighter than ngspice's default).
+* With trtol left at 7 the StrongARM's regeneration was integrated too coarsely: 24 to 27 of 256
+* decisions disagreed with the sign of y2, some at 170 mV, and y2 swung to 1.1 V. With trtol 1,
+* 1 of 256 disagreed (at 1.2 mV), as at reltol 1e-4 (none), with the same mean error (0), supply
+* current (7.49 uA) and peaks (y1 0.73 V, y2 0.34 V) at tt, in half the time (docs/design-notes.md).
+.options reltol=1e-3 trtol=1
 .save v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vmdd) i(vmib)
 + v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
 

@@ -19,6 +19,8 @@ XIN inp inn host_input uin=0
 XDUT vdd 0 inp inn vrefp vrefn vcm ibias clk dout ansa_mod
 CDOUT dout 0 50f
 
+* trtol 1: the comparator's regeneration integrated finely enough (benches/mod_common.spice)
+.options trtol=1
 .tran {tclk/64} {tstop}
 .save v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd)
 .control

@@ -31,5 +31,8 @@ the summing-node switches (plain lvt nfets) lose their overdrive.
 
 What was done: the allowed input common mode is stated in ``cells/ansa_mod.spice`` and the
 datasheet, and the benches int1_settle and mod_dc take the input common mode as a parameter
-(``uicm``) so that rows of the project's own run them at both limits of that range as well as at
-VCM (see ``signoff/ansa.toml``, rows ``dc_mean_input_cm`` and ``int1_settling_input_cm``).
+(``uicm``) so that rows of the project's own run them at both limits of that range, at ss_cold and
+ss_hot, as well as at VCM at every corner (see ``signoff/ansa.toml``, rows ``dc_mean_input_cm``
+and ``int1_settling_input_cm``). The case held: with the input common mode at VCM + 0.1 V the
+full-scale step took 1.23 us to settle at ss_cold against 0.97 us at VCM - 0.1 V and 1.00 us at
+VCM (signoff run, 2026-12-23, schematic); the mean error did not move (0.0047 FS).

@@ -72,10 +72,11 @@ Each entry names the block, what failed, why, and what was changed. Figures come
    caps, holds the common mode off until P2 reconnects the refresh caps. Fix: sense caps 2 x 80 fF
    (22 mV at ff_hot); ota2's p2 loop then crosses at 0.79 MHz at ss_hot (was 0.85), so int2 reaches
    1 % about 40 ns after its phase ends by the sizing arithmetic (docs/sizing.md).
-22. **Simulator tolerance and the comparator in the whole loop.** At reltol 1e-3, 27 of 256
-   decisions at tt disagreed with the sign of y2 (all with |y2| < 30 mV); at 1e-4 none did, and at
-   3e-4 17 did. The mean error was 0 at both 1e-3 and 1e-4 (tt, -0.5 FS, 288 cycles), 0.0078 at
-   3e-4; idd 7.46 and 7.49 uA. Runs take 4 min at 1e-3 and 20 min at 1e-4. The figure rests on
-   int1's charge balance, not on the decisions (mean(v) - u = -(y1[N] - y1[0])/(a1 N)), so the
-   whole-modulator benches run at 1e-3 and say so; block benches that judge decisions or settling
-   (comp, int1_settle) run at 1e-5.
+22. **Simulator tolerance and the comparator in the whole loop.** At reltol 1e-3 (trtol 7, the
+   defaults), 24 to 27 of 256 decisions at tt disagreed with the sign of y2, some at 170 mV, and y2
+   swung to 1.1 V; at reltol 1e-4 none did (20 min a run). A tighter charge tolerance (chgtol
+   1e-16) changed nothing; 3e-4 still gave 17. Cause: the truncation-error bound let the StrongARM's
+   regeneration be integrated in too few steps. Fix: reltol 1e-3 with trtol 1 in the whole-modulator
+   benches: 1 of 256 disagreed (at 1.2 mV), mean error 0, idd 7.49 uA, peaks y1 0.73 V and y2 0.34 V,
+   the same as at 1e-4 (mod_tt at tt, runs in /tmp on 2026-12-23, not kept). The comparator bench
+   and int1_settle run at reltol 1e-5.
