@@ -33,7 +33,37 @@ v = sign(y2); NTF = (1 - z^-1)^2. Full scale is VREFP - VREFN = 0.8 V differenti
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of commit 3512bca on a clean clone (`bash .ci/run`, 2026-12-23, 8 cores):
+`signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off): 13 of 20 spec items met,
+every failing item on `signoff/pending`, the planted fault caught. Only SIGNOFF PASS is signed
+off. Every figure is from the **schematic** (transistors, estimated wire loads); rows that the
+specification asks on the extracted integrator are met on the schematic only until the layout
+lands. The table is signoff's spec/table.md of that run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 77.392 | dB | ss_hot | 77.392 | 80.079 | met on the schematic |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 75.414 | deg | ff_hot | 75.414 | 81.434 | met on the schematic |
+| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.0585 | us | ss_hot | 0.67899 | 1.0585 | met on the schematic |
+| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.541 | deg | ff_hot | 74.541 | 77.142 | met on the schematic |
+| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.728 | deg | ff_hot | 90.728 | 95.539 | met on the schematic |
+| Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.866 | deg | ff_hot | 81.866 | 83.827 | met on the schematic |
+| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 29.971 | mV | ff_hot | 5.67 | 29.971 | met on the schematic |
+| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | 0 | met on the schematic |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | tt | 0.003125 | 0.0046875 | met on the schematic |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.0046875 | FS | tt sample 2 | 0.003125 | 0.0046875 | met on the schematic |
+| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.4891 | uA | tt | 7.4891 | 7.4891 | met on the schematic |
+| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.4891 | uA | tt | 7.4891 | 7.4891 | met on the schematic (stretch) |
+| SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 |  | dB |  |  |  | not measured |
+| Stretch: SNDR of 84 dB from the model | at least 84 |  | dB |  |  |  | not measured (stretch) |
+| The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 |  | % |  |  |  | not measured |
+| Self-checking decimator bench around the modulator model: failures | at most 0 |  | count |  |  |  | not measured |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  | count |  |  |  | not measured |
+| Decimator through the kit's stock OpenROAD flow: routing violations | at most 0 |  | count |  |  |  | not measured |
+| Decimator setup slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Decimator hold slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors (issue 4, case 2) | at most 0.02 | 0.0046875 | FS | ss_cold uicm=0.1 | 0.003125 | 0.0046875 | met on the schematic |
+| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners (issue 4, case 2) | at most 1.9 | 1.2342 | us | ss_cold uicm=0.1 | 0.86309 | 1.2342 | met on the schematic |
 
 ## Commands
 
@@ -56,7 +86,9 @@ matplotlib and pytest.
   `make bench B=int1_settle C=ss_cold`. CI is `.ci/run` (installs the Python packages, runs
   `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in signoff/).
 
-CI_TIME
+CI's wall time: 2489 s (41.5 min) on this 8-core machine (commit 3512bca, 2026-12-23), over the 30 min
+aimed at; most of it is 19 whole-modulator transients of 6 to 11 min each and 8 settling runs of
+8 to 12 min, run 8 side by side. A 2-core machine would need about 140 min: over CI's 120.
 
 ## Layout of the repository
 

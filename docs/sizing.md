@@ -62,7 +62,7 @@ int2's errors reach the output shaped by the loop (first order at least: in-band
 
 The sense caps went from 37 to 80 fF to hold ota2's output common mode through P1 at ff_hot
 (docs/design-notes.md); int2 now reaches 1 % about 40 ns after P2 ends, by this arithmetic, at
-ss_hot. int2's error is shaped by the loop; its effect on SNDR comes with the model (issue 3),
+ss_hot. int2's error is shaped by the loop; its effect on SNDR comes with the model (pending),
 and a 0.75 uA tail (3 units) is the fix if it matters there.
 
 0.5 uA is the lowest tail in 0.25 uA units (0.25 uA would take 3.7 us). Sources 2 × 0.5 uA, output
