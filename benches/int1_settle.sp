@@ -1,8 +1,9 @@
 Ansa int1 settling: a full-scale step and a mid-rail step, at real clocks, time to 0.1 %
 * Row: int1_settling (settle_time_us, printed once for each case; both are judged).
 * Built as architecture section 6 and review finding R4 say:
-*  case fs : u = +FS, v = +1 for 12 cycles (no net charge, the common mode settles from the operating point), then one cycle
-*            of v = -1: the bottom plates of Cs1 jump 0.8 V per side and y1 steps 0 -> +0.4 V.
+*  case fs : u = +FS, v = +1 for 12 cycles (no net charge; the common mode settles from the
+*            operating point), then one cycle of v = -1: the bottom plates of Cs1 jump 0.8 V
+*            per side and y1 steps 0 -> +0.4 V.
 *  case mid: u = 0 (input switches at mid-rail), v = +1, -1, ... for 12 cycles (y1 back to 0),
 *            then v = -1: y1 steps 0 -> +0.2 V.
 * Each case runs twice: instance A at the real clock, instance B with its clock stopped in the

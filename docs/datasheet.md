@@ -89,6 +89,23 @@ every switch type is under 4 kohm at every corner over 0.3 to 1.3 V. The bootstr
 nfet holds up to 2.0 V (ss_cold) to 2.1 V (ff_hot) drain to source with the switch off and no
 current; that stands open on signoff/pending (bootstrap-stress).
 
+### Crossings of the ranges (run once, outside CI)
+
+`signoff sim signoff/ansa.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen --corner ff_hot --at vdd=1.62`
+and the same at `--corner ss_cold --at vdd=1.98` (2026-12-23, schematic):
+
+| figure | ff_hot at 1.62 V | ss_cold at 1.98 V |
+|---|---|---|
+| ota1 DC gain (dB) / phase margin (deg) / CM margin (deg) | 77.5 / 76.9 / 92.7 | 81.0 / 76.8 / 91.0 |
+| ota2 DC gain (dB) / phase margin (deg) / CM margin (deg) | 77.6 / 74.1 / 82.8 | 81.3 / 76.1 / 81.3 |
+| bias cell with IBIAS (uA) | 1.23 | 1.24 |
+| bootstrapped TG Ron max (kohm) / largest device voltage (V) | 2.24 / 1.71 | 1.39 / 2.14 |
+| comparator: decides 1 mV in (ns), errors | 0.68, 0 | 0.68, 0 |
+| clock 2d + g (ns) / transfer (us) | 32.0 / 1.920 | 22.7 / 1.929 |
+
+Not run at the crossings yet: passives against transistors, and the whole-modulator benches
+(signoff/pending, crossings).
+
 ## Design choices and their reasons
 
 - **Boser-Wooley loop, both integrators delaying** (a1 = 1/4, a2 = 1/2, c2 = 1/4): NTF =
