@@ -100,4 +100,5 @@ aimed at; most of it is 19 whole-modulator transients of 6 to 11 min each and 8 
 - `measure/`: the bitstream measurement (post step of mod_tt and mod_dc) and the main job's plot.
 - `signoff/`: the configuration, the locked limits' copy and the pending list.
 - `tests/`: pytest tests; `tests/faults/`: planted faults (patches).
-- `docs/`: sizing (`sizing.md`), design notes, review table, datasheet figures.
+- `docs/`: datasheet (`datasheet.md`), sizing (`sizing.md`), design notes, review table
+  (`review.md`), the datasheet's plot; `doc/design_review.rst`: the second review's cases (issue 4).
