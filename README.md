@@ -33,7 +33,7 @@ v = sign(y2); NTF = (1 - z^-1)^2. Full scale is VREFP - VREFN = 0.8 V differenti
 
 ## Results
 
-From the CI run of commit 3512bca on a clean clone (`bash .ci/run`, 2026-12-23, 8 cores):
+From the CI run of commit 06150e2 on a clean clone (`bash .ci/run`, 2026-12-23, 8 cores; the run of 3512bca gave the same table):
 `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off): 13 of 20 spec items met,
 every failing item on `signoff/pending`, the planted fault caught. Only SIGNOFF PASS is signed
 off. Every figure is from the **schematic** (transistors, estimated wire loads); rows that the
@@ -86,7 +86,7 @@ matplotlib and pytest.
   `make bench B=int1_settle C=ss_cold`. CI is `.ci/run` (installs the Python packages, runs
   `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in signoff/).
 
-CI's wall time: 2489 s (41.5 min) on this 8-core machine (commit 3512bca, 2026-12-23), over the 30 min
+CI's wall time: 2379 s (39.7 min) on this 8-core machine (commit 06150e2, 2026-12-23; 2489 s for 3512bca), over the 30 min
 aimed at; most of it is 19 whole-modulator transients of 6 to 11 min each and 8 settling runs of
 8 to 12 min, run 8 side by side. A 2-core machine would need about 140 min: over CI's 120.
 

@@ -27,7 +27,7 @@ dc_mean_input_cm and int1_settling_input_cm. A single-ended source (INN at VCM) 
 
 ## Results
 
-From the CI run of commit 3512bca on a clean clone (`bash .ci/run`, 2026-12-23, 8 cores):
+From the CI run of commit 06150e2 on a clean clone (`bash .ci/run`, 2026-12-23, 8 cores; the run of 3512bca gave the same table):
 `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off): 13 of 20 spec items met,
 every failing item on `signoff/pending`, the planted fault caught. Only SIGNOFF PASS is signed
 off. Every figure is from the **schematic** (transistors, estimated wire loads); rows that the

@@ -14,7 +14,7 @@ from the schematic (transistors, estimated wire loads) unless marked otherwise.
 | R5 | closed-loop rms agreement blind to the model's errors | model_agree's step_error_pct and its [[goal]] | model not built (pending) |
 | R6 | ideal IBIAS hides a stacked-diode bias | bias cell with one nfet diode and low-voltage cascodes; every bench feeds IBIAS from the host's kit pfet mirror (benches/host.spice) | closed on the schematic: the bias cell has one nfet diode and low-voltage cascode branches; IBIAS sits at 0.71 to 0.80 V (bias_op) and is fed through the host's kit pfet mirror in every bench, ramped with VDD in startup |
 | R7 | symmetric CMFB fault could never fail | the planted fault swaps the refresh caps' VCM and bias reference, aimed at startup | fault not planted yet (pending) |
-| R8 | CI time | 32 settling cycles; bench minutes set from a timed run; mismatch samples at tt only | 32 settling cycles; whole-modulator runs 6 to 10 min and int1_settle 8 to 12 min in CI, minutes (30, 40) set from those runs; CI's wall time: 2489 s on 8 cores (README); about 140 min on 2 cores would pass CI's 120 (pending: ci-time) |
+| R8 | CI time | 32 settling cycles; bench minutes set from a timed run; mismatch samples at tt only | 32 settling cycles; whole-modulator runs 6 to 10 min and int1_settle 8 to 12 min in CI, minutes (30, 40) set from those runs; CI's wall time: 2379 to 2489 s on 8 cores (README); about 140 min on 2 cores would pass CI's 120 (pending: ci-time) |
 | R9 | DC error budget | mod_dc at every corner and 10 mismatch samples | met on the schematic: mod_dc 0.0031 to 0.0047 FS at the four corners and 0.0031 to 0.0047 FS over 10 mismatch samples at tt (CI run of 3512bca, 2026-12-23); an earlier run at trtol 7, whose comparator decisions were numerically wrong (design note 22), gave up to 0.0125 FS (sample 7) |
 | R10 | int2_sw lacked the delayed phases | int2_sw takes all eight phases (its port list) | closed: the port list holds P1 P1B P1D P1DB P2 P2B P2D P2DB |
 | I4.1 | only one row judged on the extracted integrator | int1.toml (kind analog) will hold ota1_dc_gain, ota1_phase_margin and int1_settling, each at every corner | layout not built (pending) |
