@@ -64,7 +64,7 @@ Each entry names the block, what failed, why, and what was changed. Figures come
    and the step measured 0. Fix: v stays at -1 from the step cycle to the end.
 20. **The p2d jump takes y1 near the rail.** In the full-scale step, Cs1's bottom plate falls
    0.8 V and, before ota1 acts, the summing node and (through Ci1) the output follow: Y1P dipped
-   to 0.21 V at tt (0.22 to 0.33 V over the corners, CI run of 06150e2; 0.13 V in an early run whose
+   to 0.21 V at tt (0.21 to 0.33 V over the four corners, CI run of 06150e2; 0.13 V in an early run whose
    common mode had not settled). This is a transient inside the settling time that is measured; the bench
    checks that each output starts and ends inside the swing (0.3 V from either rail) and prints
    the jump's extremes (jump_lo_fs_v, jump_hi_fs_v) for the datasheet.
