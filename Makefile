@@ -5,19 +5,23 @@
 # make bench B=int1_settle C=ss_cold   one bench at one corner, while designing
 CONFIG := signoff/ansa.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 B ?= mod_tt
 C ?= tt
 
-.PHONY: run test signoff bench
+.PHONY: run test signoff bench layout
 
 run:
 	signoff sim $(CONFIG) mod_tt --corner tt
 	$(PYTHON) -m measure.plot_mod build/signoff/ansa.sim.mod_tt/spec/mod_tt/tt docs/img/mod_tt.png
 
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_int1.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 
 bench:

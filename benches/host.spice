@@ -45,10 +45,13 @@ XI2 ck1 0 0 VDD VDD CLK sky130_fd_sc_hd__inv_4
 .ends host_clk
 
 * Input: a differential DC or sine input u (in units of full scale) around the common mode
-* vcm + uicm, each side through 10 kohm. INP - INN = u * vref.
+* vcm + uicm, each side through 10 kohm, with 2 pF of pin capacitance. INP - INN = u * vref.
 .subckt host_input INP INN uin=0 uicm=0
 VIP ip 0 pwl(0 {vstart*(vcm+uicm+uin*vref/2)} {tramp} {vcm+uicm+uin*vref/2})
 VIN in 0 pwl(0 {vstart*(vcm+uicm-uin*vref/2)} {tramp} {vcm+uicm-uin*vref/2})
 RIP ip INP 10k
 RIN in INN 10k
+* pad and ESD
+CPIP INP 0 2p
+CPIN INN 0 2p
 .ends host_input

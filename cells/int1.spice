@@ -13,8 +13,8 @@
 + P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB
 XSW VDD VSS INP INN VREFP VREFN VCM CSPB CSNB CSPT CSNT XP XN
 + P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB int1_sw
-XCAP CSPT CSPB CSNT CSNB XP Y1P XN Y1N int1_cap
-XOTA VDD VSS XN XP Y1P Y1N VCM VBN VBNC VBP VBPC P1 P1B P2 P2B ota1
+XCAP CSPT CSPB CSNT CSNB XP Y1P XN Y1N VSS int1_cap
+XOTA VDD VSS XN XP Y1P Y1N VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CTRL CTRL ota1
 * switch to capacitor array: about 40 um each
 CWBP CSPB VSS 4f
 CWBN CSNB VSS 4f

@@ -11,7 +11,7 @@
 * Every unit is a separate instance (no m=), so each has its own mismatch draw.
 * Layout (later): a common-centroid array of the 50 units with a ring of dummy units around it;
 * the dummies come with the layout and are not in this netlist.
-.subckt int1_cap CSPT CSPB CSNT CSNB XP Y1P XN Y1N
+.subckt int1_cap CSPT CSPB CSNT CSNB XP Y1P XN Y1N VSS
 * Cs1, P side: 5 units
 XCSP0 CSPT CSPB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCSP1 CSPT CSPB sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -39,7 +39,7 @@ XMP S PHB D VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.
 * bootstrap capacitor, 7 x 7 um MIM, about 0.1 pF: about 8x the charge on G and CT, so the
 * gate gets about 0.9 VDD above S. Bottom plate (met3, the larger parasitic) on BT, the driven
 * node; top plate on CT.
-XCB CT BT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCB CT BT sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * BT to VSS in the off phase; minimum device, it only has to discharge 0.1 pF in 1.9 us.
 XMB1 BT PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * BT to S in the on phase, gate G (Vgs about VDD). L = 1 (not minimum) slows BT, and with it G,
@@ -82,6 +82,12 @@ XMRNP CSPB DN VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 * top plates to VCM, P1. At ss_cold VCM = 0.81 V leaves the lvt about 0.08 V of overdrive:
 * w = 6 gives Ron about 2 kohm at 0.81 V, still under 50 kohm up to about 0.95 V. L = 0.35,
 * not 0.5, for less channel charge (injection, signal-independent and matched P vs N).
+* bottom plates to VCM while P1 is up and P1D not yet: the input switch then closes onto a
+* plate at most 0.42 V away, so its boosted gate stays within 1.98 V of both sides (R12)
+XMZP1 CSPB P1 ZP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZP2 ZP P1DB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZN1 CSNB P1 ZN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZN2 ZN P1DB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP CSPT P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCN CSNT P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * top plates to the summing nodes, P2: they sit near VCM, so the same device as at VCM.

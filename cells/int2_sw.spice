@@ -42,7 +42,7 @@ XMP S PHB D VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.
 * bootstrap capacitor, 7 x 7 um MIM, about 0.1 pF: about 8x the charge on G and CT, so the
 * gate gets about 0.9 VDD above S. Bottom plate (met3, the larger parasitic) on BT, the driven
 * node; top plate on CT.
-XCB CT BT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCB CT BT sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * BT to VSS in the off phase; minimum device, it only has to discharge 0.1 pF in 1.9 us.
 XMB1 BT PHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * BT to S in the on phase, gate G (Vgs about VDD). L = 1 (not minimum) slows BT, and with it G,

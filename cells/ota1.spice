@@ -1,17 +1,9 @@
-* ota1: first-integrator OTA of Ansa. Fully differential folded cascode, nfet_01v8_lvt input pair
-* in weak inversion, pfet sources and lvt nfet sinks in strong inversion with long L, and a
-* switched-capacitor common-mode feedback (CMFB) that drives the sink gates.
-* Currents (unit copies of the bias cell's 0.25 uA units; see cells/bias.spice, docs/sizing.md):
-*   tail 2.5 uA: slews the 0.86 pC per side of a full-scale step at I_tail/2 in 0.7 us
-*   pfet sources 2 x 2.5 uA, output branches 2 x 1.25 uA; supply 5.0 uA (limit 5.5 uA)
-* OUTP rises when INP - INN rises. The CMFB holds (OUTP + OUTN)/2 at VCM: in P1 the refresh caps
-* take VCM (bottom plate) and VBN (top plate); in P2 they sit in parallel with the sense caps
-* (OUTP/OUTN to CTRL), so CTRL settles to VBN + (output CM - VCM) and the sinks carry their
-* design current when the output CM is at VCM. The helper subcircuits ota1_core and ota1_cmfb
-* exist so that the CM loop can be broken at CTRL in benches/ota1_ac.sp.
-
-* ---- amplifier core (CTRL is the sink-gate net that the CMFB drives) ----
-.subckt ota1_core VDD VSS INP INN OUTP OUTN CTRL VBN VBNC VBP VBPC
+* ota1
+* Folded cascode with switched-capacitor CMFB; sizing in doc/sizing.md.
+* CTRLF is the CMFB's output and CTRLG the sink gates: int1.spice joins them, and the AC bench
+* breaks the common-mode loop there.
+.subckt ota1 VDD VSS INP INN OUTP OUTN VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CTRLG CTRLF
+* ---- amplifier core ----
 * Input pair: W/L = 48/1 (48 um^2 each, >= 40 um^2 for 1/f noise and offset); 1.25 uA each is
 * deep weak inversion (gm/Id 27 at tt, 23 at 85 C); the wide W keeps VGS near 0.51 V at ss_cold,
 * so the tail keeps about 0.3 V of VDS with the inputs at VCM = 0.81 V.
@@ -73,34 +65,32 @@ XNC2B OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 p
 XNC2C OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XNC2D OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XNC2E OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* Sinks: 5 UN unit(s) per side -> 1.25 uA when CTRL = VBN; long L for low 1/f noise and
+* Sinks: 5 UN unit(s) per side -> 1.25 uA when CTRLG = VBN; long L for low 1/f noise and
 * high output resistance.
-XN1A SN CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN1B SN CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN1C SN CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN1D SN CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN1E SN CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN2A SP CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN2B SP CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN2C SP CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN2D SP CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN2E SP CTRL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends ota1_core
+XN1A SN CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN1B SN CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN1C SN CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN1D SN CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN1E SN CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2A SP CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2B SP CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2C SP CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2D SP CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2E SP CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- switched-capacitor CMFB ----
-.subckt ota1_cmfb VDD VSS OUTP OUTN CTRL VCM VBN P1 P1B P2 P2B
-* Sense caps: 6 x 6 um MIM (about 80 fF) each, bottom plate on the driven output, top on CTRL.
+* Sense caps: 6 x 6 um MIM (about 80 fF) each, bottom plate on the driven output, top on CTRLF.
 * The sinks' gates (2 x 50 um^2) divide the CM signal by about 4: the CM loop keeps ample DC gain
 * and crosses unity well below the differential loop.
-XCS1 CTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCS2 CTRL OUTN sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCS1 CTRLF OUTP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCS2 CTRLF OUTN sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Refresh caps: 4 x 4 um MIM (about 37 fF), about half the sense caps: the CM error falls by about
 * a third each clock cycle, and each P2 connection loads the outputs by only 37 fF.
 XCR1 RT1 RB1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCR2 RT2 RB2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Refresh switches: small transmission gates (lvt nfet 0.5/0.5, pfet 0.5/0.5): the caps are
 * tens of fF, so even the ss_cold Ron near VCM (hundreds of kohm) settles well within a phase,
-* and the minimum size keeps the charge injected onto CTRL small.
+* and the minimum size keeps the charge injected onto CTRLF small.
 * P1: bottom plates to VCM, top plates to VBN.
 XS1N RB1 P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS1P RB1 P1B VCM VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -110,19 +100,13 @@ XS3N RB2 P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd
 XS3P RB2 P1B VCM VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS4N RT2 P1 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS4P RT2 P1B VBN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* P2: refresh caps in parallel with the sense caps (bottom to the output, top to CTRL).
+* P2: refresh caps in parallel with the sense caps (bottom to the output, top to CTRLF).
 XS5N RB1 P2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS5P RB1 P2B OUTP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS6N RT1 P2 CTRL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS6P RT1 P2B CTRL VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS6N RT1 P2 CTRLF VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS6P RT1 P2B CTRLF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS7N RB2 P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS7P RB2 P2B OUTN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS8N RT2 P2 CTRL VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS8P RT2 P2B CTRL VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends ota1_cmfb
-
-* ---- the cell: core + CMFB ----
-.subckt ota1 VDD VSS INP INN OUTP OUTN VCM VBN VBNC VBP VBPC P1 P1B P2 P2B
-XCORE VDD VSS INP INN OUTP OUTN CTRL VBN VBNC VBP VBPC ota1_core
-XCMFB VDD VSS OUTP OUTN CTRL VCM VBN P1 P1B P2 P2B ota1_cmfb
+XS8N RT2 P2 CTRLF VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS8P RT2 P2B CTRLF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends ota1
