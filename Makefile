@@ -3,26 +3,37 @@
 # make test     the project's own tests (measurement code)
 # make signoff  signoff run, whole, on every configuration in signoff/
 # make bench B=int1_settle C=ss_cold   one bench at one corner, while designing
+# make layout   the drawn cells into build/gds
+# make plots    pictures of the drawn cells into doc/img
+# make crossings   the crossings of the ranges and ota1's offset over samples (long; outside CI)
 CONFIG := signoff/ansa.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 B ?= mod_tt
 C ?= tt
 
-.PHONY: run test signoff bench layout
+.PHONY: run test signoff bench layout crossings plots
 
 run:
 	signoff sim $(CONFIG) mod_tt --corner tt
-	$(PYTHON) -m measure.plot_mod build/signoff/ansa.sim.mod_tt/spec/mod_tt/tt docs/img/mod_tt.png
+	$(PYTHON) -m measure.plot_mod build/signoff/ansa.sim.mod_tt/spec/mod_tt/tt doc/img/mod_tt.png
 
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_int1.py
+
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot_cells.py
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+crossings: layout
+	signoff sim signoff/crossings/ansa_crossings.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen boot_stress int1_settle mod_dc \
+	  --corner ss_cold_hi,ff_hot_lo,ff_cold_hi,ss_cold_lorc,ff_hot_hirc --samples 0 --out build/signoff/crossings
+	signoff sim signoff/crossings/ansa_crossings.toml ota1_ac --corner tt --samples 10 --out build/signoff/offset
 
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)

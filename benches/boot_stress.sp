@@ -60,7 +60,7 @@ let jworst = -10
 let k = 1
 foreach p $path
   let kk = k
-  set nodes = ( $src[$&kk] $far[$&kk] $ph[$&kk] $phb[$&kk] vdd {$p}.g {$p}.ct {$p}.bt {$p}.n {$p}.gm )
+  set nodes = ( $src[$&kk] $far[$&kk] $ph[$&kk] $phb[$&kk] vdd {$p}_g {$p}_ct {$p}_bt {$p}_n {$p}_gm )
   let j = 1
   foreach m $dev
     let jj = j
@@ -91,7 +91,7 @@ foreach p $path
     let s = (s + sds + abs(s - sds))/2
     if s > worst
       let worst = s
-      echo "stress: {$p}.{$m} gs $&sgs gd $&sgd ds $&sds V"
+      echo "stress: {$p}_{$m} gs $&sgs gd $&sgd ds $&sds V"
     end
     if $nb > 0
       let jd = vecmax(win*(vd - vb) - 10*(1 - win))
@@ -103,7 +103,7 @@ foreach p $path
     let jf = (jd + js + abs(jd - js))/2
     if jf > jworst
       let jworst = jf
-      echo "junction: {$p}.{$m} forward $&jf V"
+      echo "junction: {$p}_{$m} forward $&jf V"
     end
     let j = j + 1
   end

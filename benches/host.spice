@@ -46,6 +46,16 @@ XI2 ck1 0 0 VDD VDD CLK sky130_fd_sc_hd__inv_4
 
 * Input: a differential DC or sine input u (in units of full scale) around the common mode
 * vcm + uicm, each side through 10 kohm, with 2 pF of pin capacitance. INP - INN = u * vref.
+* A DC input that moves from u0 to u1 at time tu (a few ns edge).
+.subckt host_input_step INP INN u0=0 u1=0 tu=1u uicm=0
+VIP ip 0 pwl(0 {vcm+uicm+u0*vref/2} {tu} {vcm+uicm+u0*vref/2} {tu+5n} {vcm+uicm+u1*vref/2})
+VIN in 0 pwl(0 {vcm+uicm-u0*vref/2} {tu} {vcm+uicm-u0*vref/2} {tu+5n} {vcm+uicm-u1*vref/2})
+RIP ip INP 10k
+RIN in INN 10k
+CPIP INP 0 2p
+CPIN INN 0 2p
+.ends host_input_step
+
 .subckt host_input INP INN uin=0 uicm=0
 VIP ip 0 pwl(0 {vstart*(vcm+uicm+uin*vref/2)} {tramp} {vcm+uicm+uin*vref/2})
 VIN in 0 pwl(0 {vstart*(vcm+uicm-uin*vref/2)} {tramp} {vcm+uicm-uin*vref/2})

@@ -1,61 +1,42 @@
-Ansa int1 settling: a full-scale step and a mid-rail step, at real clocks, time to 0.1 %
-* Row: int1_settling (settle_time_us, printed once for each case; both are judged).
-* Built as architecture section 6 and review finding R4 say:
-*  case fs : u = +FS, v = +1 for 12 cycles (no net charge; the common mode settles from the
-*            operating point), then one cycle of v = -1: the bottom plates of Cs1 jump 0.8 V
-*            per side and y1 steps 0 -> +0.4 V.
-*  case mid: u = 0 (input switches at mid-rail), v = +1, -1, ... for 12 cycles (y1 back to 0),
-*            then v = -1: y1 steps 0 -> +0.2 V.
-* Each case runs twice: instance A at the real clock, instance B with its clock stopped in the
-* step cycle's P2, held 10x longer; B's y1 at the end of that phase is the final value. The time
-* runs from A's P2D rising to the last exit from +/-0.1 % of the step around the final value,
-* within A's P2, which ends as A's CLK rises again. Nothing is printed unless the step is its
-* nominal size +/-2 %, both outputs start and end inside the swing, and A ends its P2 inside the
-* band.
-* Each instance is int1 with its bias cell, clock generator and DAC driver, loaded by int2 (its
-* next stage); v comes from the bench through kit inverters in place of the comparator.
+Ansa int1 settling: full-scale, mid-rail and worst reachable steps at real clocks, time to 0.1 %
+* Cases (v from the bench, N = nstep hold cycles, then the step cycle N with v = -1):
+*   fs   u = +1, v = +1 through the hold (no net charge), step 0 -> +0.4 V
+*   mid  u = 0, v alternating, step 0 -> +0.2 V with the input switches at mid-rail
+*   wst  the loop's worst reachable state (a difference-equation run of the loop, doc/design-notes.md):
+*        u = +1 and v = +1, then u = 0.75 from cycle N - 2 and v = -1 from cycle N - 1,
+*        so y1 steps +0.30 -> +0.65 V, ending near the swing's edge
+* Each case runs twice: A at the real clock, B with its clock stopped in the step cycle's P2,
+* held 10x longer; B's output there is the final value.
 .param vstart=1 tramp=1n
-* the input's common mode relative to VCM (0 unless a row sets it: issue 4, case 2)
 .param uicm=0
 .include host.spice
-.include ../cells/int1.spice
-.include ../cells/int2.spice
-.include ../cells/bias.spice
-.include ../cells/clockgen.spice
-.include ../cells/dacdrv.spice
-.options reltol=1e-5 vntol=1e-6
+.include int_pair.spice
+.options reltol=1e-5 vntol=1e-6 klu
 
 .param nstep=12
 .param tstep0={tclk/4+nstep*tclk}
 .param tend={tstep0+tclk/2+5*tclk}
 
-.subckt settle_dut VDD INP INN VREFP VREFN VCM IBIAS CLK Q QB Y1P Y1N Y2P Y2N
-XBIAS VDD 0 IBIAS VBN VBNC VBP VBPC bias
-XCLK VDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clockgen
-XDAC VDD 0 Q QB P2D DP DPB DN DNB dacdrv
-XI1 VDD 0 INP INN VREFP VREFN VCM Y1P Y1N VBN VBNC VBP VBPC
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB int1
-XI2 VDD 0 Y1P Y1N VREFP VREFN VCM Y2P Y2N VBN VBNC VBP VBPC
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB int2
-* wire loads as in ansa_mod
-CWP2D P2D 0 25f
-CWDP DP 0 25f
-CWDN DN 0 25f
-.ends settle_dut
-
 XSUP vdd host_supply
 XREF vrefp vrefn vcm host_refs
 XCLK vdd clka host_clk
+
 * clock B: clock A gated off from the step cycle's P2 on (EN falls while CLK is low)
 VEN en0 0 pwl(0 {vdd} {tstep0+0.75*tclk} {vdd} {tstep0+0.75*tclk+2n} 0)
 XEN1 en0 0 0 vdd vdd en1 sky130_fd_sc_hd__inv_2
 XEN2 en1 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 XAND clka en 0 0 vdd vdd clkb sky130_fd_sc_hd__and2_2
+* clock A stopped half a microsecond into the cycle after the step, once everything is measured,
+* so that the rest of the run is quiet
+VENA ena0 0 pwl(0 {vdd} {tstep0+tclk+0.5u} {vdd} {tstep0+tclk+0.5u+2n} 0)
+XENA1 ena0 0 0 vdd vdd ena1 sky130_fd_sc_hd__inv_2
+XENA2 ena1 0 0 vdd vdd ena sky130_fd_sc_hd__inv_2
+XANDA clka ena 0 0 vdd vdd clkag sky130_fd_sc_hd__and2_2
 
-* v for case fs: +1 until the step cycle's P1, -1 from then to the end (it changes 50 ns after CLK
-* rises, as the comparator's would; B's long P2 must see one v throughout)
+* v (inverted, then two kit inverters), changing 50 ns after CLK rises as the comparator's does
+* fs: -1 from the step cycle
 VQ1 q10 0 pwl(0 0 {tstep0+50n} 0 {tstep0+52n} {vdd})
-* v for case mid: +1 in even cycles, -1 in odd ones, and -1 from the step cycle (12, even) on
+* mid: +1 in even cycles, -1 in odd ones and from the step cycle (N even) on
 VQ2 q20 0 pwl(0 0
 + {tclk/4+1*tclk+50n} 0 {tclk/4+1*tclk+52n} {vdd} {tclk/4+2*tclk+50n} {vdd} {tclk/4+2*tclk+52n} 0
 + {tclk/4+3*tclk+50n} 0 {tclk/4+3*tclk+52n} {vdd} {tclk/4+4*tclk+50n} {vdd} {tclk/4+4*tclk+52n} 0
@@ -63,133 +44,196 @@ VQ2 q20 0 pwl(0 0
 + {tclk/4+7*tclk+50n} 0 {tclk/4+7*tclk+52n} {vdd} {tclk/4+8*tclk+50n} {vdd} {tclk/4+8*tclk+52n} 0
 + {tclk/4+9*tclk+50n} 0 {tclk/4+9*tclk+52n} {vdd} {tclk/4+10*tclk+50n} {vdd} {tclk/4+10*tclk+52n} 0
 + {tclk/4+11*tclk+50n} 0 {tclk/4+11*tclk+52n} {vdd})
-* q10/q20 are inverted v; kit inverters give Q and QB with real edges
+* wst: -1 from cycle N - 1
+VQ3 q30 0 pwl(0 0 {tstep0-tclk+50n} 0 {tstep0-tclk+52n} {vdd})
 XQ1A q10 0 0 vdd vdd q1 sky130_fd_sc_hd__inv_2
 XQ1B q1 0 0 vdd vdd q1b sky130_fd_sc_hd__inv_2
 XQ2A q20 0 0 vdd vdd q2 sky130_fd_sc_hd__inv_2
 XQ2B q2 0 0 vdd vdd q2b sky130_fd_sc_hd__inv_2
+XQ3A q30 0 0 vdd vdd q3 sky130_fd_sc_hd__inv_2
+XQ3B q3 0 0 vdd vdd q3b sky130_fd_sc_hd__inv_2
 
 * case fs
 XINF inpf innf host_input uin=1 uicm={uicm}
 XIBA1 vdd iba1 host_ibias
 XIBB1 vdd ibb1 host_ibias
-XA1 vdd inpf innf vrefp vrefn vcm iba1 clka q1 q1b y1pa1 y1na1 y2pa1 y2na1 settle_dut
-XB1 vdd inpf innf vrefp vrefn vcm ibb1 clkb q1 q1b y1pb1 y1nb1 y2pb1 y2nb1 settle_dut
+XAfs vdd inpf innf vrefp vrefn vcm iba1 clkag q1 q1b y1pafs y1nafs y2pafs y2nafs int_pair
+XBfs vdd inpf innf vrefp vrefn vcm ibb1 clkb q1 q1b y1pbfs y1nbfs y2pbfs y2nbfs int_pair
 * case mid
 XINM inpm innm host_input uin=0 uicm={uicm}
 XIBA2 vdd iba2 host_ibias
 XIBB2 vdd ibb2 host_ibias
-XA2 vdd inpm innm vrefp vrefn vcm iba2 clka q2 q2b y1pa2 y1na2 y2pa2 y2na2 settle_dut
-XB2 vdd inpm innm vrefp vrefn vcm ibb2 clkb q2 q2b y1pb2 y1nb2 y2pb2 y2nb2 settle_dut
+XAmid vdd inpm innm vrefp vrefn vcm iba2 clkag q2 q2b y1pamid y1namid y2pamid y2namid int_pair
+XBmid vdd inpm innm vrefp vrefn vcm ibb2 clkb q2 q2b y1pbmid y1nbmid y2pbmid y2nbmid int_pair
+* case wst: u moves in the P2 of cycle N - 3, while the input switches are open
+XINW inpw innw host_input_step u0=1 u1=0.75 tu={tstep0-2.5*tclk} uicm={uicm}
+XIBA3 vdd iba3 host_ibias
+XIBB3 vdd ibb3 host_ibias
+XAwst vdd inpw innw vrefp vrefn vcm iba3 clkag q3 q3b y1pawst y1nawst y2pawst y2nawst int_pair
+XBwst vdd inpw innw vrefp vrefn vcm ibb3 clkb q3 q3b y1pbwst y1nbwst y2pbwst y2nbwst int_pair
 
-.tran 1n {tend} 0 20n
-.save v(clka) v(y1pa1) v(y1na1) v(y1pb1) v(y1nb1) v(y1pa2) v(y1na2) v(y1pb2) v(y1nb2)
-+ v(xa1.p2d) v(xa1.p2) v(xa2.p2d) v(xa2.p2) v(vdd)
-
+.tran 1n {tend} 0 50n
+.save v(clka) v(vdd)
++ v(y1pafs) v(y1nafs) v(y1pbfs) v(y1nbfs) v(y2pafs) v(y2nafs) v(y2pbfs) v(y2nbfs) v(xafs.p2d)
++ v(y1pamid) v(y1namid) v(y1pbmid) v(y1nbmid) v(y2pamid) v(y2namid) v(y2pbmid) v(y2nbmid) v(xamid.p2d)
++ v(y1pawst) v(y1nawst) v(y1pbwst) v(y1nbwst) v(y2pawst) v(y2nawst) v(y2pbwst) v(y2nbwst) v(xawst.p2d)
++ v(xafs.xi1.xp) v(xafs.xi1.xn) v(xafs.xi1.cspt) v(xafs.xi1.csnt) v(xafs.xi1.cspb) v(xafs.xi1.csnb)
++ v(xafs.xi1.ctrl) v(xafs.xi1.xota.fn) v(xafs.xi1.xota.fp) v(xafs.xi1.xota.sn) v(xafs.xi1.xota.sp) v(xafs.xi1.xota.tail)
++ v(xawst.xi1.xp) v(xawst.xi1.xn) v(xawst.xi1.cspt) v(xawst.xi1.csnt) v(xawst.xi1.cspb) v(xawst.xi1.csnb)
++ v(xawst.xi1.ctrl) v(xawst.xi1.xota.fn) v(xawst.xi1.xota.fp) v(xawst.xi1.xota.sn) v(xawst.xi1.xota.sp) v(xawst.xi1.xota.tail)
 
 .control
 set num_threads=1
 run
-* the times at which y1 is read: before the step (the step cycle's P1 holds the last result), and
-* the final value at the end of B's long P2; the window of the swing check. These restate the
-* parameters above (tclk from benches/host.spice, nstep = 12), since control lines cannot read them.
+
+* times restate the parameters above (tclk from benches/host.spice, nstep = 12), since control
+* lines cannot read them: y1 before the step, B's final value, the step cycle
 let tclk = 1/256e3
 let tstep0 = tclk/4 + 12*tclk
 let t_before = tstep0 + tclk/4
 let t_final = tstep0 + tclk/2 + 5*tclk - 50n
 let t_cyc0 = tstep0
 let t_cyc1 = tstep0 + tclk
+let t_inp2 = tstep0 + 0.75*tclk
 let vsup = v(vdd)[length(v(vdd))-1]
 let vhalf = vsup/2
-* A's P2D rising in the step cycle (the clock generator's own phase, at half the supply), and the
-* end of the integration phase: the next rise of A's CLK, a few ns before P2 starts to fall. As P2
-* falls the summing-node and CMFB switches release their channel charge, and the CMFB switches on
-* the two outputs (at different voltages) release different charges: no settling error, and B,
-* whose P2 does not end, has none. CLK rises at tclk/4 + k tclk (benches/host.spice).
-let t_inp2 = tstep0 + 0.75*tclk
-meas tran tp2d_fs when v(xa1.p2d)=$&vhalf rise=1 td=$&t_before
-meas tran tp2_fs when v(clka)=$&vhalf rise=1 td=$&t_inp2
-meas tran tp2d_mid when v(xa2.p2d)=$&vhalf rise=1 td=$&t_before
-meas tran tp2_mid when v(clka)=$&vhalf rise=1 td=$&t_inp2
-let ya_fs = v(y1pa1) - v(y1na1)
-let yb_fs = v(y1pb1) - v(y1nb1)
-let ya_mid = v(y1pa2) - v(y1na2)
-let yb_mid = v(y1pb2) - v(y1nb2)
-meas tran y0_fs find ya_fs at=$&t_before
-meas tran yf_fs find yb_fs at=$&t_final
-meas tran y0_mid find ya_mid at=$&t_before
-meas tran yf_mid find yb_mid at=$&t_final
-* the swing: each single-ended output before the step (A) and at its final value (B) must lie
-* inside the OTA's swing; the p2d jump's extremes in the step cycle are printed for the datasheet
-* (the outputs follow the summing nodes down or up before the OTA acts: a real transient, inside
-* the settling time that is measured)
-let outp_fs = v(y1pa1)
-let outn_fs = v(y1na1)
-let outp_mid = v(y1pa2)
-let outn_mid = v(y1na2)
-let outpb_fs = v(y1pb1)
-let outnb_fs = v(y1nb1)
-let outpb_mid = v(y1pb2)
-let outnb_mid = v(y1nb2)
-meas tran p0_fs find outp_fs at=$&t_before
-meas tran n0_fs find outn_fs at=$&t_before
-meas tran pf_fs find outpb_fs at=$&t_final
-meas tran nf_fs find outnb_fs at=$&t_final
-meas tran p0_mid find outp_mid at=$&t_before
-meas tran n0_mid find outn_mid at=$&t_before
-meas tran pf_mid find outpb_mid at=$&t_final
-meas tran nf_mid find outnb_mid at=$&t_final
-meas tran jump_lop_fs min outp_fs from=$&t_cyc0 to=$&t_cyc1
-meas tran jump_lon_fs min outn_fs from=$&t_cyc0 to=$&t_cyc1
-meas tran jump_hip_fs max outp_fs from=$&t_cyc0 to=$&t_cyc1
-meas tran jump_hin_fs max outn_fs from=$&t_cyc0 to=$&t_cyc1
-* swing limits: each output at least 0.3 V from either rail, where ota1's cascoded output stage
-* keeps its gain (architecture section 5 plans 0.43 to 1.19 V at 1.62 V)
 let lo = 0.3
 let hi = vsup - 0.3
-let inside_fs = (p0_fs ge lo) and (p0_fs le hi) and (n0_fs ge lo) and (n0_fs le hi) and (pf_fs ge lo) and (pf_fs le hi) and (nf_fs ge lo) and (nf_fs le hi)
-let inside_mid = (p0_mid ge lo) and (p0_mid le hi) and (n0_mid ge lo) and (n0_mid le hi) and (pf_mid ge lo) and (pf_mid le hi) and (nf_mid ge lo) and (nf_mid le hi)
-let jlo = (jump_lop_fs + jump_lon_fs - abs(jump_lop_fs - jump_lon_fs))/2
-let jhi = (jump_hip_fs + jump_hin_fs + abs(jump_hip_fs - jump_hin_fs))/2
-echo "jump_lo_fs_v = $&jlo"
-echo "jump_hi_fs_v = $&jhi"
-* case fs
-let step = yf_fs - y0_fs
-let band = 0.001 * abs(step)
-let err_fs = abs(ya_fs - yf_fs)
-let ok = (abs(step - 0.4) le 0.008) and inside_fs
-echo "step_fs_v = $&step"
-if ok
-  meas tran tin_fs when err_fs=$&band cross=last from=$&tp2d_fs to=$&tp2_fs
-  meas tran errend_fs find err_fs at=$&tp2_fs
-  if errend_fs lt band
-    let ts = (tin_fs - tp2d_fs) * 1e6
-    echo "settle_time_fs_us = $&ts"
-    echo "settle_time_us = $&ts"
+
+* expected steps (a1 (u - v) vref) and int2's steps (a2 y1 - c2 v) in volts
+set cases = ( fs mid wst )
+set steps = ( 0.4 0.2 0.35 )
+let nvalid = 0
+let tworst = 0
+let t2one = 0
+let t2tenth = 0
+let n2 = 0
+let k = 1
+foreach c $cases
+  let kk = k
+  let nominal = $steps[$&kk]
+
+  * P2D rising in the step cycle; the end of A's P2 is its next CLK rise
+  meas tran tp2d{$c} when v(xa{$c}.p2d)=$&vhalf rise=1 td=$&t_before
+  meas tran tp2{$c} when v(clka)=$&vhalf rise=1 td=$&t_inp2
+  let t_on = tp2d{$c}
+  let t_off = tp2{$c}
+  let ya = v(y1pa{$c}) - v(y1na{$c})
+  let yb = v(y1pb{$c}) - v(y1nb{$c})
+  meas tran y0{$c} find ya at=$&t_before
+  meas tran yf{$c} find yb at=$&t_final
+  meas tran p0{$c} find v(y1pa{$c}) at=$&t_before
+  meas tran n0{$c} find v(y1na{$c}) at=$&t_before
+  meas tran pf{$c} find v(y1pb{$c}) at=$&t_final
+  meas tran nf{$c} find v(y1nb{$c}) at=$&t_final
+  let inside = (p0{$c} ge lo) and (p0{$c} le hi) and (n0{$c} ge lo) and (n0{$c} le hi) and (pf{$c} ge lo) and (pf{$c} le hi) and (nf{$c} ge lo) and (nf{$c} le hi)
+  let step = yf{$c} - y0{$c}
+  let charge_err = 100*(step - nominal)/nominal
+  echo "case $c: step $&step V against $&nominal V ($&charge_err %)"
+
+  * the p2d jump: lowest and highest output in the step cycle
+  meas tran jlop{$c} min v(y1pa{$c}) from=$&t_cyc0 to=$&t_cyc1
+  meas tran jlon{$c} min v(y1na{$c}) from=$&t_cyc0 to=$&t_cyc1
+  meas tran jhip{$c} max v(y1pa{$c}) from=$&t_cyc0 to=$&t_cyc1
+  meas tran jhin{$c} max v(y1na{$c}) from=$&t_cyc0 to=$&t_cyc1
+
+  * settling to 0.1 % of the step, only for a step of its nominal size +/-2 % inside the swing
+  let band = 0.001*abs(step)
+  let yfin = yf{$c}
+  let err = abs(ya - yfin)
+  if (abs(charge_err) le 2) and inside
+    meas tran tin{$c} when err=$&band cross=last from=$&t_on to=$&t_off
+    meas tran errend{$c} find err at=$&t_off
+    let errend = errend{$c}
+    if errend lt band
+      let ts = (tin{$c} - t_on)*1e6
+      echo "settle_time_{$c}_us = $&ts"
+      let nvalid = nvalid + 1
+      if ts gt tworst
+        let tworst = ts
+      end
+    else
+      echo "case $c: y1 is outside the band at the end of P2"
+    end
   else
-    echo "case fs: y1 is outside the band at the end of P2; no settling time printed"
+    echo "case $c: the step is not its nominal size +/-2 % inside the swing"
   end
-else
-  echo "case fs: the step is not 0.4 V +/-2 % inside the swing; no settling time printed"
-end
-* case mid
-let step = yf_mid - y0_mid
-let band = 0.001 * abs(step)
-let err_mid = abs(ya_mid - yf_mid)
-let ok = (abs(step - 0.2) le 0.004) and inside_mid
-echo "step_mid_v = $&step"
-if ok
-  meas tran tin_mid when err_mid=$&band cross=last from=$&tp2d_mid to=$&tp2_mid
-  meas tran errend_mid find err_mid at=$&tp2_mid
-  if errend_mid lt band
-    let ts = (tin_mid - tp2d_mid) * 1e6
-    echo "settle_time_mid_us = $&ts"
-    echo "settle_time_us = $&ts"
+
+  * int2 (int1's load) to 1 % and 0.1 % of its own step
+  let za = v(y2pa{$c}) - v(y2na{$c})
+  let zb = v(y2pb{$c}) - v(y2nb{$c})
+  meas tran z0{$c} find za at=$&t_before
+  meas tran zf{$c} find zb at=$&t_final
+  let zstep = zf{$c} - z0{$c}
+  let zfin = zf{$c}
+  let zerr = abs(za - zfin)
+  let zone = 0.01*abs(zstep)
+  let ztenth = 0.001*abs(zstep)
+  meas tran zend{$c} find zerr at=$&t_off
+  let zend = zend{$c}
+  if zend lt zone
+    meas tran zin1{$c} when zerr=$&zone cross=last from=$&t_on to=$&t_off
+    let t1 = (zin1{$c} - t_on)*1e6
+    let n2 = n2 + 1
+    if t1 gt t2one
+      let t2one = t1
+    end
+    if zend lt ztenth
+      meas tran zin2{$c} when zerr=$&ztenth cross=last from=$&t_on to=$&t_off
+      let t2 = (zin2{$c} - t_on)*1e6
+      if t2 gt t2tenth
+        let t2tenth = t2
+      end
+    else
+      let t2tenth = 99
+    end
   else
-    echo "case mid: y1 is outside the band at the end of P2; no settling time printed"
+    echo "case $c: int2 is outside 1 % of its step at the end of P2"
   end
-else
-  echo "case mid: the step is not 0.2 V +/-2 % inside the swing; no settling time printed"
+  let k = k + 1
 end
+
+* settle_time_us: the slowest case, printed only when all three cases gave a time
+if nvalid = 3
+  echo "settle_time_us = $&tworst"
+end
+if n2 = 3
+  echo "int2_settle_1pct_us = $&t2one"
+  if t2tenth lt 90
+    echo "int2_settle_01pct_us = $&t2tenth"
+  else
+    echo "int2 did not reach 0.1 % within P2 in every case"
+  end
+end
+
+* every node of int1 in the step cycle, fs and wst: no junction to the substrate goes forward
+set nodes = ( xp xn cspt csnt cspb csnb ctrl xota.fn xota.fp xota.sn xota.sp xota.tail )
+let lowest = 9
+let highest = -9
+foreach c fs wst
+  foreach n $nodes
+    let w = (time ge t_cyc0) and (time le t_cyc1)
+    let nmin = vecmin(v(xa{$c}.xi1.{$n})*w + 9*(1 - w))
+    let nmax = vecmax(v(xa{$c}.xi1.{$n})*w - 9*(1 - w))
+    echo "jump $c: $n from $&nmin to $&nmax V"
+    if nmin lt lowest
+      let lowest = nmin
+    end
+    if nmax gt highest
+      let highest = nmax
+    end
+  end
+  let olo = (jlop{$c} + jlon{$c} - abs(jlop{$c} - jlon{$c}))/2
+  let ohi = (jhip{$c} + jhin{$c} + abs(jhip{$c} - jhin{$c}))/2
+  echo "jump $c: outputs from $&olo to $&ohi V"
+  if olo lt lowest
+    let lowest = olo
+  end
+  if ohi gt highest
+    let highest = ohi
+  end
+end
+echo "jump_lowest_v = $&lowest"
+echo "jump_highest_v = $&highest"
 .endc
 .end

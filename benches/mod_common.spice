@@ -3,10 +3,11 @@
 * 200 ohm, IBIAS from the host's kit pfet mirror, CLK from kit inverters, the input through
 * 10 kohm per side; DOUT drives a 50 fF host input. Settles 32 cycles, then measures 256.
 .param vstart=1 tramp=1n
-* the input's common mode relative to VCM (0 unless a row sets it: issue 4, case 2)
+* the input's common mode relative to VCM (0 unless a row sets it)
 .param uicm=0
 .param ncyc_settle=32 ncyc_meas=256
-.param tstop={(ncyc_settle+ncyc_meas)*tclk}
+* one cycle more, so that y1 is read at the end of the last measured cycle
+.param tstop={(ncyc_settle+ncyc_meas+1)*tclk}
 .include host.spice
 .include ../cells/ansa_mod.spice
 
@@ -27,8 +28,8 @@ CDOUT dout 0 50f
 * With trtol left at 7 the StrongARM's regeneration was integrated too coarsely: 24 to 27 of 256
 * decisions disagreed with the sign of y2, some at 170 mV, and y2 swung to 1.1 V. With trtol 1,
 * 1 of 256 disagreed (at 1.2 mV), as at reltol 1e-4 (none), with the same mean error (0), supply
-* current (7.49 uA) and peaks (y1 0.73 V, y2 0.34 V) at tt, in half the time (docs/design-notes.md).
-.options reltol=1e-3 trtol=1
+* current (7.49 uA) and peaks (y1 0.73 V, y2 0.34 V) at tt, in half the time (doc/design-notes.md).
+.options reltol=1e-3 trtol=1 klu
 .save v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vmdd) i(vmib)
 + v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
 

@@ -101,12 +101,12 @@ XRD RSD KSD 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps
 * gate takes its on-state DC, the output plus 0.75 VDD (boot_stress), through 1e9 H
 BGB1 GB1 0 V = v(OBP) + 0.75*v(HI)
 BGB2 GB2 0 V = v(OBN) + 0.75*v(HI)
-LGB1 GB1 xb.xsw2.xbyp.g 1e9
-LGB2 GB2 xb.xsw2.xbyn.g 1e9
+LGB1 GB1 xb.xsw2.xbyp_g 1e9
+LGB2 GB2 xb.xsw2.xbyn_g 1e9
 BGD1 GD1 0 V = v(ODP) + 0.75*v(HI)
 BGD2 GD2 0 V = v(ODN) + 0.75*v(HI)
-LGD1 GD1 xd.xsw2.xbyp.g 1e9
-LGD2 GD2 xd.xsw2.xbyn.g 1e9
+LGD1 GD1 xd.xsw2.xbyp_g 1e9
+LGD2 GD2 xd.xsw2.xbyn_g 1e9
 
 .nodeset v(CA)=0.7 v(CB)=0.7 v(KSC)=0.7 v(KGC)=0.7 v(KSD)=0.7 v(KGD)=0.7
 .nodeset v(OAP)={vcm} v(OAN)={vcm} v(OBP)={vcm} v(OBN)={vcm} v(OCP)={vcm} v(OCN)={vcm} v(ODP)={vcm} v(ODN)={vcm}

@@ -68,8 +68,8 @@ XC vddc 0 cmf cmf rpf rnf vcmc cmf cmf csptc vsw xpc vsw
 + vdd 0 0 vdd vdd 0 0 vdd 0 vdd 0 vdd int1_sw
 
 .save i(vtap) i(vtan) i(vtbp) i(vtbn) i(vmvc) i(vmxp) i(vtc) i(vma) i(vmb) v(vdd) v(vsw)
-+ v(vst) v(p1d) v(dp) v(xa.xbip.g) v(xa.xbip.ct) v(xa.xbip.bt) v(xa.xbip.n) v(xa.xbip.gm)
-+ v(cspba) v(xb.xbrp.g) v(xb.xbrp.ct) v(xb.xbrp.bt) v(xb.xbrp.n) v(xb.xbrp.gm) v(cspbb)
++ v(vst) v(p1d) v(dp) v(xa.xbip_g) v(xa.xbip_ct) v(xa.xbip_bt) v(xa.xbip_n) v(xa.xbip_gm)
++ v(cspba) v(xb.xbrp_g) v(xb.xbrp_ct) v(xb.xbrp_bt) v(xb.xbrp_n) v(xb.xbrp_gm) v(cspbb)
 
 .control
 set num_threads=1
@@ -116,10 +116,10 @@ end
 * VREFN's nfet at 0.3, 0.5, 0.7 V only (VREFN's range)
 let rnlow = rn[0,2]
 * stress: every pair of terminals of the bootstrap devices (bodies aside), both instances
-let s1 = abs(v(xa.xbip.g) - v(cspba))
-let s2 = abs(v(xa.xbip.g) - v(vst))
-let s3 = abs(v(xb.xbrp.g) - v(cspbb))
-let s4 = abs(v(xb.xbrp.g) - v(vst))
+let s1 = abs(v(xa.xbip_g) - v(cspba))
+let s2 = abs(v(xa.xbip_g) - v(vst))
+let s3 = abs(v(xb.xbrp_g) - v(cspbb))
+let s4 = abs(v(xb.xbrp_g) - v(vst))
 let vgdmax = vecmax(s1)
 if vecmax(s2) gt vgdmax
   let vgdmax = vecmax(s2)
@@ -131,24 +131,24 @@ if vecmax(s4) gt vgdmax
   let vgdmax = vecmax(s4)
 end
 let smax = vgdmax
-let t1 = abs(v(xa.xbip.g) - v(xa.xbip.bt))
-let t2 = abs(v(xa.xbip.g) - v(xa.xbip.n))
-let t3 = abs(v(xa.xbip.ct) - v(xa.xbip.n))
-let t4 = abs(v(xa.xbip.ct) - v(xa.xbip.g))
-let t5 = abs(v(xa.xbip.g) - v(vdd))
-let t6 = abs(v(xa.xbip.ct) - v(vdd))
-let t7 = abs(v(xa.xbip.n) - v(xa.xbip.bt))
-let t8 = abs(v(xa.xbip.g) - v(xa.xbip.gm))
-let t9 = abs(v(xa.xbip.ct) - v(xa.xbip.bt))
-let u1 = abs(v(xb.xbrp.g) - v(xb.xbrp.bt))
-let u2 = abs(v(xb.xbrp.g) - v(xb.xbrp.n))
-let u3 = abs(v(xb.xbrp.ct) - v(xb.xbrp.n))
-let u4 = abs(v(xb.xbrp.ct) - v(xb.xbrp.g))
-let u5 = abs(v(xb.xbrp.g) - v(vdd))
-let u6 = abs(v(xb.xbrp.ct) - v(vdd))
-let u7 = abs(v(xb.xbrp.n) - v(xb.xbrp.bt))
-let u8 = abs(v(xb.xbrp.g) - v(xb.xbrp.gm))
-let u9 = abs(v(xb.xbrp.ct) - v(xb.xbrp.bt))
+let t1 = abs(v(xa.xbip_g) - v(xa.xbip_bt))
+let t2 = abs(v(xa.xbip_g) - v(xa.xbip_n))
+let t3 = abs(v(xa.xbip_ct) - v(xa.xbip_n))
+let t4 = abs(v(xa.xbip_ct) - v(xa.xbip_g))
+let t5 = abs(v(xa.xbip_g) - v(vdd))
+let t6 = abs(v(xa.xbip_ct) - v(vdd))
+let t7 = abs(v(xa.xbip_n) - v(xa.xbip_bt))
+let t8 = abs(v(xa.xbip_g) - v(xa.xbip_gm))
+let t9 = abs(v(xa.xbip_ct) - v(xa.xbip_bt))
+let u1 = abs(v(xb.xbrp_g) - v(xb.xbrp_bt))
+let u2 = abs(v(xb.xbrp_g) - v(xb.xbrp_n))
+let u3 = abs(v(xb.xbrp_ct) - v(xb.xbrp_n))
+let u4 = abs(v(xb.xbrp_ct) - v(xb.xbrp_g))
+let u5 = abs(v(xb.xbrp_g) - v(vdd))
+let u6 = abs(v(xb.xbrp_ct) - v(vdd))
+let u7 = abs(v(xb.xbrp_n) - v(xb.xbrp_bt))
+let u8 = abs(v(xb.xbrp_g) - v(xb.xbrp_gm))
+let u9 = abs(v(xb.xbrp_ct) - v(xb.xbrp_bt))
 foreach t t1 t2 t3 t4 t5 t6 t7 t8 t9 u1 u2 u3 u4 u5 u6 u7 u8 u9
   if vecmax($t) gt smax
     let smax = vecmax($t)

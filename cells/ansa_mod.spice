@@ -2,7 +2,7 @@
 * Ports: VDD VSS INP INN VREFP VREFN VCM IBIAS CLK DOUT.
 *   INP, INN     differential input, u = (INP - INN)/(VREFP - VREFN), |u| < 0.8 for stability;
 *                input common mode (INP + INN)/2 within VCM +/- 0.1 V: it sets ota1's summing
-*                nodes at 2 VCM - (INP + INN)/2 (issue 4, case 2; rows dc_mean_input_cm and
+*                nodes at 2 VCM - (INP + INN)/2 (second review, case 2; rows dc_mean_input_cm and
 *                int1_settling_input_cm)
 *   VREFP, VREFN full-scale reference, VCM +/- 0.4 V (0.8 V differential), from the host
 *   VCM          VDD/2 from the host

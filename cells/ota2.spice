@@ -2,7 +2,7 @@
 * cascode, nfet_01v8_lvt pair in weak inversion, pfet sources and lvt sinks in strong inversion,
 * long L, switched-capacitor CMFB on the sink gates), scaled down for the second integrator,
 * whose errors the first integrator's gain suppresses in band.
-* Currents (unit copies of the bias cell's 0.25 uA units; see docs/sizing.md):
+* Currents (unit copies of the bias cell's 0.25 uA units; see doc/sizing.md):
 *   tail 0.5 uA: slews the 0.25 pC per side of int2's largest step at I_tail/2 in 1.0 us
 *   pfet sources 2 x 0.5 uA, output branches 2 x 0.25 uA; supply 1.0 uA (limit 1.5 uA)
 * A 44 fF differential cap between the outputs sets the hold-phase phase margin (see below).
@@ -50,7 +50,7 @@ XCC2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .subckt ota2_cmfb VDD VSS OUTP OUTN CTRL VCM VBN P1 P1B P2 P2B
 * Sense caps: 6 x 6 um MIM (about 80 fF) each, bottom plate on the driven output, top on CTRL.
 * 4 x 4 (37 fF) left the output common mode 53 mV high through P1 at ff_hot: the refresh
-* switches' charge on CTRL at P2's fall, divided by the sense caps (docs/design-notes.md). At
+* switches' charge on CTRL at P2's fall, divided by the sense caps (doc/design-notes.md). At
 * 80 fF the P1 shift is 22 mV (startup bench, ff_hot). The sinks' gates divide the CM signal by
 * about 1.3.
 XCS1 CTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -1,38 +1,156 @@
-Second review of the plan (issue 4)
-===================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification, entered here as they held for the plan,
-with what the project did about each. The project's review table, with the first review's
-findings R1 to R10, is ``docs/review.md``.
+Every finding of the reviews of Ansa, with the failing case as the review gave it, its severity,
+what was done about it, and the test or run that covers it. R1 to R10 come from the review of the
+plan, R11 to R17 from the review of the first cut, R18 to R22 from the review of the changed plan,
+and C1 and C2 from the second review of the plan. Figures name the run that made them; "schematic"
+and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap from their layouts).
 
-Case 1: only one row judged on the extracted integrator
--------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
 
-The plan gave ``signoff/int1.toml`` (kind analog, the only kind that simulates an extracted
-netlist) a single row, while the specification asks for ota1's DC gain, ota1's phase margin and
-int1's settling all on extracted transistors at every corner. Two of the three would have been
-judged on the schematic only: routing capacitance at the folding nodes could take the extracted
-phase margin below 55 degrees while the schematic row still passed.
-
-Rule for the layout (not built yet): ``signoff/int1.toml`` holds ota1_dc_gain, ota1_phase_margin
-and int1_settling, each at every corner, on the extracted ota1 or int1 netlist. Until the layout
-lands the three rows are judged on the schematic in ``signoff/ansa.toml``, and the case stands on
-``signoff/pending`` (row ``int1-extracted-rows``).
-
-Case 2: the input common mode sets ota1's input common mode
------------------------------------------------------------
-
-Cs1 samples the input against VCM and is then switched to references centred on VCM, so charge
-balance puts ota1's summing nodes at 2 VCM - (INP + INN)/2. The plan bounded no input common mode,
-and every bench drove the input symmetrically about VCM. A single-ended connection (INN at VCM)
-moves the summing nodes by half the input: at 1.62 V, -40 C and u = +0.5 they would sit near
-0.61 V, and the nfet input pair would leave its tail source no headroom. In the other direction
-the summing-node switches (plain lvt nfets) lose their overdrive.
-
-What was done: the allowed input common mode is stated in ``cells/ansa_mod.spice`` and the
-datasheet, and the benches int1_settle and mod_dc take the input common mode as a parameter
-(``uicm``) so that rows of the project's own run them at both limits of that range, at ss_cold and
-ss_hot, as well as at VCM at every corner (see ``signoff/ansa.toml``, rows ``dc_mean_input_cm``
-and ``int1_settling_input_cm``). The case held: with the input common mode at VCM + 0.1 V the
-full-scale step took 1.23 us to settle at ss_cold against 0.97 us at VCM - 0.1 V and 1.00 us at
-VCM (signoff run, 2026-12-23, schematic); the mean error did not move (0.0047 FS).
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, and where it stands
+   * - R1
+     - No plain transmission gate conducts from 0.9 to 1.2 V at ss_cold.
+     - high
+     - All switch nfets lvt; bootstrapped gates on the input, y1 and VREFP switches.
+     - ron_sw (Ron under 4 kohm over 0.3 to 1.3 V at every corner); int1_settle mid-rail case;
+       startup and mod_dc at ss_cold. Closed.
+   * - R2
+     - A 1 uA tail cannot slew a full-scale step in 1.9 us.
+     - high
+     - Tail sized from the slew charge: 2.5 uA (doc/sizing.md).
+     - int1_settling at every corner, extracted. Closed.
+   * - R3
+     - The folded cascode's sources and sinks dominate the noise.
+     - high
+     - Sources and sinks in strong inversion with long L; pair 48 um2 each.
+     - Sizes done; the .noise runs come with the model (signoff/pending: model-noise).
+   * - R4
+     - The settling bench could pass a clipped trace.
+     - high
+     - Hold with no net charge, one step, final value from a 10x phase, size and swing guards,
+       reltol 1e-5.
+     - int1_settle. Closed.
+   * - R5
+     - Closed-loop rms agreement is blind to the model's errors.
+     - medium
+     - step_error_pct under a goal of 10 %.
+     - model_agree (not built: signoff/pending).
+   * - R6
+     - An ideal IBIAS hides a stacked-diode bias input.
+     - medium
+     - One nfet diode, low-voltage cascodes; IBIAS from a kit pfet mirror in every bench.
+     - bias_op and every bench. Closed.
+   * - R7
+     - A symmetric CMFB fault could never fail.
+     - medium
+     - The planted fault swaps the refresh caps' VCM and VBN.
+     - [[fault]] cmfb_refs_swapped on startup. Closed.
+   * - R8
+     - CI time of about 19 whole-modulator runs.
+     - medium
+     - 32 settling cycles; minutes from timed runs; mismatch at tt only.
+     - Superseded by R17 and R20.
+   * - R9
+     - DC error budget of the 256-cycle window.
+     - low
+     - Difference-equation bound 0.005 FS; offset and injection within the rest.
+     - mod_dc at every corner and ten samples. Closed.
+   * - R10
+     - int2_sw lacked the delayed phases.
+     - low
+     - Both switch cells take all eight phases.
+     - The port list. Closed.
+   * - R11
+     - int1_settle printed settle_time_us for each case, so a failed full-scale case passed on
+       the mid-rail one.
+     - high
+     - settle_time_us printed once, the slowest of the three cases, only when all are valid;
+       the per-case times keep their own names.
+     - int1_settle. A scratch run with ota1's tail at half its units is in the design notes
+       (note 30).
+   * - R12
+     - The input switch's gate reached 2.07 to 2.15 V above the far plate with a real input pin.
+     - high
+     - Host pin capacitance 2 pF; Cs1's bottom plates reset to VCM before P1D; bootstrap cap
+       4 x 4 um. The input switch's gate-drain fell to 1.67 V, but other bootstrap devices
+       still reach about 2.2 V (design note 25).
+     - boot_stress, rows boot_stress and boot_stress_cold_high. Open: on signoff/pending with the
+       measured figure.
+   * - R13
+     - The p2d jump takes the outputs below the swing, and nothing judges it.
+     - medium
+     - Bound what matters: a settling case at the loop's worst reachable state (y1 = 0.38 FS,
+       u = 0.73 FS, v = -1, from a difference-equation run, design note 31), every int1 node's
+       lowest voltage printed, the step checked against the charge equation.
+     - int1_settle case wst; jump_lowest_v; design note 31.
+   * - R14
+     - The DC rows are quantised, and ota1's offset is measured nowhere.
+     - medium
+     - ota1_ac prints the offset; mod_post prints the unquantised DC error, with tests.
+     - Rows dc_error_corners and dc_error_mismatch; ota1_offset_3sigma in
+       signoff/crossings/ansa_crossings.toml (run once).
+   * - R15
+     - Benches load the OTAs with stand-ins and reach inside drawn cells.
+     - medium
+     - ota1 brings its CM break out as CTRLG and CTRLF; ota1_ac loads ota1 with int1_sw, int1_cap,
+       int2_sw and int2_cap and probes ports only; the switch cells are flat (no helper
+       subcircuits).
+     - ota1_ac in both configurations. Open for ota2_ac, comp and clkgen (signoff/pending: r15).
+   * - R16
+     - Fast edges at ff, -40 C, 1.98 V, and int2's settling, are measured nowhere.
+     - medium
+     - int1_settle prints int2's settling to 1 % and 0.1 %; the block benches run at the
+       crossings, ff_cold_hi among them.
+     - int1_settle; the crossings table in doc/datasheet.md.
+   * - R17
+     - CI would take about 140 min on two cores.
+     - high
+     - KLU in the whole-modulator and settling decks (0.56 to 0.81 of the time), the settling
+       deck's quiet tail (clock A stopped, 50 ns steps).
+     - CI time in the README. Open: signoff/pending ci-time.
+   * - R18
+     - "Any two terminals" cannot be met by a bootstrapped gate.
+     - high
+     - The rule is on gate-source, gate-drain and drain-source; gate to body only with no channel.
+     - boot_stress prints those three and the junctions' forward bias.
+   * - R19
+     - The p2d jump leaves the planned swing in ordinary operation.
+     - medium
+     - As R13.
+     - As R13.
+   * - R20
+     - The CI budget does not close at the first cut's costs.
+     - high
+     - As R17.
+     - As R17.
+   * - R21
+     - Faults planted on a drawn cell's schematic stop working once it has a layout.
+     - high
+     - The CMFB fault patches the schematic and the layout script together, with build = "make
+       layout"; the layout fault leaves one Ci1 unit open.
+     - The faults check of both configurations.
+   * - R22
+     - The agreement figures cannot tell the model from an ideal one.
+     - high
+     - step_error_pct compares one-cycle residuals.
+     - model_agree (not built: signoff/pending).
+   * - C1
+     - Only one row would be judged on the extracted integrator.
+     - high
+     - signoff/int1.toml holds ota1_dc_gain and ota1_phase_margin on the extracted cells;
+       signoff/ansa.toml gives the drawn cells their layouts, so int1_settling and every
+       whole-modulator row simulate them extracted.
+     - signoff run on both configurations.
+   * - C2
+     - The input common mode sets ota1's input common mode.
+     - medium
+     - Input common mode stated as VCM +/- 0.1 V.
+     - Rows dc_mean_input_cm and int1_settling_input_cm at the slow corners.

@@ -63,3 +63,23 @@ def mean_error(bits, u, settle, count):
         raise BadWaveform("bits must be +1 or -1")
     mean = float(np.mean(window))
     return abs(mean - u), mean
+
+
+def held_value(wave, column, at):
+    """A column read at the given times (linear interpolation on the grid)."""
+    if column not in wave:
+        raise BadWaveform(f"no column {column}")
+    return np.interp(at, wave["time"], wave[column])
+
+
+def unquantised_error(bits, y1_start, y1_end, u, a1, vref, settle, count):
+    """The DC error that the bits and the first integrator's charge give together, in FS:
+    mean(v) + (y1 at the end - y1 at the start) / (a1 vref count) - u, with y1 in volts
+    (differential) held at the ends of the integration phases that bound the window."""
+    bits = np.asarray(bits)
+    if len(bits) < settle + count:
+        raise BadWaveform(f"{len(bits)} bits, {settle + count} needed")
+    if a1 <= 0 or vref <= 0:
+        raise BadWaveform("a1 and vref must be positive")
+    mean = float(np.mean(bits[settle:settle + count]))
+    return mean + (y1_end - y1_start) / (a1 * vref * count) - u

@@ -9,9 +9,13 @@ import sys
 
 import numpy as np
 
-from measure.bitstream import BadWaveform, mean_error, read_waveform, sample_bits
+from measure.bitstream import (BadWaveform, held_value, mean_error, read_waveform, rising_edges,
+                               sample_bits, unquantised_error)
 
 SETTLE, COUNT = 32, 256
+A1 = 0.25
+# y1 is read this long before CLK rises, at the end of the integration phase
+BEFORE_EDGE = 50e-9
 
 
 def main():
@@ -21,6 +25,16 @@ def main():
         bits, at = sample_bits(wave)
         u = float(np.median(wave["u"]))
         error, mean = mean_error(bits, u, SETTLE, COUNT)
+        vref = os.environ.get("SIGNOFF_VREF")
+        if vref is None:
+            raise BadWaveform("SIGNOFF_VREF is not set")
+        edges = rising_edges(wave["time"], wave["clk"], 0.5 * wave["vdd"])
+        if len(edges) <= SETTLE + COUNT:
+            raise BadWaveform(f"{len(edges)} clock edges, {SETTLE + COUNT + 1} needed")
+        bounds = edges[[SETTLE, SETTLE + COUNT]] - BEFORE_EDGE
+        y1_start, y1_end = held_value(wave, "y1", bounds)
+        dc_error = unquantised_error(bits, y1_start, y1_end, u, A1, float(vref), SETTLE, COUNT)
+        window = (wave["time"] >= bounds[0]) & (wave["time"] <= bounds[1])
     except BadWaveform as error:
         print(f"mod_post: {error}", file=sys.stderr)
         return 1
@@ -30,8 +44,9 @@ def main():
     print(f"u_fs = {u:.6g}")
     print(f"bit_mean = {mean:.6g}")
     print(f"mean_error = {error:.6g}")
-    print(f"y1_peak_v = {np.max(np.abs(wave['y1'])):.6g}")
-    print(f"y2_peak_v = {np.max(np.abs(wave['y2'])):.6g}")
+    print(f"dc_error_fs = {abs(dc_error):.6g}")
+    print(f"y1_peak_v = {np.max(np.abs(wave['y1'][window])):.6g}")
+    print(f"y2_peak_v = {np.max(np.abs(wave['y2'][window])):.6g}")
     return 0
 
 

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from measure.bitstream import BadWaveform, mean_error, read_waveform, rising_edges, sample_bits
+from measure.bitstream import (BadWaveform, held_value, mean_error, read_waveform, rising_edges,
+                               sample_bits, unquantised_error)
 
 T = 1 / 256e3
 VDD = 1.8
@@ -111,3 +112,47 @@ def test_no_clock_fails():
     wave["clk"] = np.zeros_like(wave["clk"])
     with pytest.raises(BadWaveform):
         sample_bits(wave)
+
+
+def ideal_states(u, n, vref=0.8):
+    """Bits and y1 (volts, before each cycle) of the ideal loop."""
+    y1 = y2 = 0.0
+    bits, states = [], []
+    for _ in range(n + 1):
+        v = 1 if y2 >= 0 else -1
+        bits.append(v)
+        states.append(y1 * vref)
+        y1, y2 = y1 + 0.25 * (u - v), y2 + 0.5 * y1 - 0.25 * v
+    return np.array(bits), np.array(states)
+
+
+@pytest.mark.parametrize("u", [0.3, -0.55])
+def test_unquantised_error_of_the_ideal_loop_is_zero(u):
+    bits, y1 = ideal_states(u, 300)
+    error = unquantised_error(bits, y1[32], y1[288], u, 0.25, 0.8, 32, 256)
+    assert abs(error) < 1e-12
+    # the quantised mean alone is off by far more
+    assert abs(np.mean(bits[32:288]) - u) > 100 * abs(error)
+
+
+def test_unquantised_error_known_window():
+    # eight bits of mean 0.25 and a y1 rise of 0.08 V give exactly u = 0.3
+    bits = np.array([1, 1, 1, -1, 1, -1, 1, -1])
+    assert unquantised_error(bits, 0.0, 0.08, 0.3, 0.25, 0.8, 0, 8) == pytest.approx(0.0, abs=1e-12)
+    # a factor of 2 in a1, and y1's ends swapped, are both seen
+    assert unquantised_error(bits, 0.0, 0.08, 0.3, 0.5, 0.8, 0, 8) == pytest.approx(-0.025)
+    assert unquantised_error(bits, 0.08, 0.0, 0.3, 0.25, 0.8, 0, 8) == pytest.approx(-0.1)
+
+
+def test_unquantised_error_bad_input_fails():
+    with pytest.raises(BadWaveform):
+        unquantised_error(np.ones(10), 0.0, 0.0, 0.3, 0.25, 0.8, 32, 256)
+    with pytest.raises(BadWaveform):
+        unquantised_error(np.ones(300), 0.0, 0.0, 0.3, 0.0, 0.8, 32, 256)
+
+
+def test_missing_y1_column_fails():
+    wave = waveform(np.ones(20))
+    del wave["y1"]
+    with pytest.raises(BadWaveform):
+        held_value(wave, "y1", [1e-6])

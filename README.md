@@ -74,7 +74,7 @@ It also needs ngspice and the SKY130 kit under `$PDK_ROOT`, and Python with nump
 matplotlib and pytest.
 
 - Main job, the whole modulator at typical (mean error at -0.5 FS, supply current, and
-  `docs/img/mod_tt.png`, the bitstream's running mean and both integrator outputs):
+  `doc/img/mod_tt.png`, the bitstream's running mean and both integrator outputs):
 
       make run
 

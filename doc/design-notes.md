@@ -3,7 +3,7 @@
 Each entry names the block, what failed, why, and what was changed. Figures come from
 `signoff sim signoff/ansa.toml BENCH --corner C` (schematic) unless a note says otherwise.
 
-## bias, ota1, ota2 (issue 2, first cut)
+## bias, ota1, ota2 (first cut)
 1. **Mirrors scaled by W did not copy.** An 8/8 pfet copied a 0.8/8 diode at 1.26 uA instead of
    2.5 uA: the kit's models are binned by W, so devices of other widths are other models. The fold
    starved and the OTA sat with no output-branch current. Fix: every mirror is built from equal
@@ -27,7 +27,7 @@ Each entry names the block, what failed, why, and what was changed. Figures come
    loop crossed at 19 MHz. Fix: 2 x 22 fF MIM between the outputs (69.8 to 73.3 deg over the
    corners); 2 x 55 fF slowed int2 by 20 %.
 
-## Switches and capacitor arrays (issue 2, first cut)
+## Switches and capacitor arrays (first cut)
 9. **VREFP bootstrap overstress.** The VREFP switch's bootstrap followed VREFP; at turn-on the gate
    rose to VREFP + 0.9 VDD while the capacitor's bottom plate was still up to 1 V lower: Vgd 2.49 V
    at ff_hot for about 5 ns. VREFP is stiff, so nothing slowed the gate. Fix: the bootstrap follows
@@ -37,7 +37,7 @@ Each entry names the block, what failed, why, and what was changed. Figures come
 11. **Bench pitfalls in ngspice control sections**: `<` and `>` in `let` are read as redirection
    (use lt/gt); `meas` in a loop prints each step as a figure (window means used instead).
 
-## Comparator, clock generator, DAC driver (issue 2, first cut)
+## Comparator, clock generator, DAC driver (first cut)
 12. **Comparator hysteresis at ff_hot** (Q held at 1 against a 1 mV input every cycle). The NAND SR
    latch loaded the StrongARM outputs directly and its gate capacitance depended on the stored Q,
    biasing each decision toward the last. Fix: each latch output reaches the SR latch through two
@@ -51,7 +51,7 @@ Each entry names the block, what failed, why, and what was changed. Figures come
    the first delay inverter. Fix: first delay inverter nfet L = 4.5, pfet L = 2; second L = 4.5.
 16. **Clock gap thin at ff_hot** (5.73 ns against the 5 ns floor with L = 6). Fix: L = 7 (7.3 ns).
 
-## Whole modulator and its benches (issue 2)
+## Whole modulator and its benches (first cut)
 17. **Measures on `par()` expressions found nothing.** ngspice makes a hidden source for each
    `par('...')` in a `.meas`, and the deck's `.save` list left its vector out. Fix: differences
    and windows computed with `let` and `meas` in the control section. Results of `.meas` lines in
@@ -72,7 +72,7 @@ Each entry names the block, what failed, why, and what was changed. Figures come
    against 50). The refresh switches' charge, left on CTRL as P2 falls, divided by 2 x 37 fF sense
    caps, holds the common mode off until P2 reconnects the refresh caps. Fix: sense caps 2 x 80 fF
    (22 mV at ff_hot); ota2's p2 loop then crosses at 0.79 MHz at ss_hot (was 0.85), so int2 reaches
-   1 % about 40 ns after its phase ends by the sizing arithmetic (docs/sizing.md).
+   1 % about 40 ns after its phase ends by the sizing arithmetic (doc/sizing.md).
 22. **Simulator tolerance and the comparator in the whole loop.** At reltol 1e-3 (trtol 7, the
    defaults), 24 to 27 of 256 decisions at tt disagreed with the sign of y2, some at 170 mV, and y2
    swung to 1.1 V; at reltol 1e-4 none did (20 min a run). A tighter charge tolerance (chgtol
@@ -81,3 +81,69 @@ Each entry names the block, what failed, why, and what was changed. Figures come
    benches: 1 of 256 disagreed (at 1.2 mV), mean error 0, idd 7.49 uA, peaks y1 0.73 V and y2 0.34 V,
    the same as at 1e-4 (mod_tt at tt, runs in /tmp on 2026-12-23, not kept). The comparator bench
    and int1_settle run at reltol 1e-5.
+
+## Repairs of the first cut, and the drawn integrator
+Runs are `signoff sim signoff/ansa.toml BENCH --corner C` on 2026-12-23 unless a note says
+otherwise; "extracted" means ota1, int1_sw and int1_cap from their layouts.
+
+23. **ota1's hold-phase margin read 21 degrees at ss_cold** once ota1_ac took int2's real switch
+   cell as its load. A static deck holds no bootstrap charge: int2's y1 switch sat with its gate at
+   about VDD, off at VCM at ss_cold, so Cs2 vanished from the load and the loop crossed at 43 MHz.
+   Fix: in the two p1 copies the bootstrap gate takes its on-state DC (output + 0.75 VDD) through
+   1e9 H, as the summing nodes do; the margin is then 75 to 81 degrees at the four corners.
+24. **ota1_ac read -95 degrees** after the move to int1's cells: the deck tied the summing node XP to
+   the OTA's non-inverting input. Cause: the copy's port order named XP where XN was meant. Fix:
+   ports named XP and XN as in int1.spice.
+25. **Bootstrap stress (R12, R18), attempts.** boot_stress prints the highest gate-source, gate-drain
+   or drain-source voltage of every bootstrap device. Figures are ss_cold at 1.98 V / ff_hot:
+   - first cut, forced-v bench: 2.30 / 2.14 V (MG2 drain-source with the gate boosted to
+     S + 0.9 VDD; N 0.16 V below VSS under MNP);
+   - bootstrap cap 7 x 7 to 4 x 4 um (boost 0.9 to about 0.75 VDD), MB2 L = 1 to 3: 2.30 / 2.27 V
+     (a slower BT lets G sit above a falling source: int2's y1 switch, G - S);
+   - plus a reset of Cs1's bottom plates to VCM between P1 and P1D, MG1 L = 2: 2.55 / 3.50 V (GM
+     floats up once MG2 is off, then MG1 sees it all);
+   - reset kept, MB2 L = 1, MG1 back at 0.15 um: 2.18 / 2.25 V; the input switch's gate-drain fell
+     from 2.08 to 1.67 V (the reset closes the gap that the far plate left);
+   - MB1 w = 1, MG1 L = 0.5 for an earlier BT fall: 2.20 / 2.30 V, reverted.
+   What remains is the turn-off order (G pulled down while CT is still boosted: MT1 gate-source and
+   MT2 drain-source up to 2.2 V), N coupled below VSS at turn-off, int2's y1 switch when y1 dips as
+   Cs2 connects, and phase lines coupled 10 to 30 mV above VDD, which alone breaks a 1.98 V bound at
+   1.98 V. The cell keeps the 4 x 4 um cap and the reset; the rows stay on signoff/pending. A fix
+   needs a turn-off sequence from a later phase (G released only after BT has fallen) and a
+   stiffer drive of the phase lines.
+26. **The first boot_stress bench forced v** and drove y1 into the rail (Y1N at 0.14 V), which
+   made int2's y1 switch look worse than any running state. Fix: the bench runs the whole
+   modulator at u = +/-0.75 FS, and judges from cycle 4 on.
+27. **int1_settle with 4 hold cycles** gave steps 4 to 9 % off their charge-equation sizes, and with
+   8 the output common mode still sat 0.1 V above VCM and the full-scale case took 1.62 us against
+   about 1.0 us with 12. The common mode comes out of the operating point slowly (the startup row
+   allows 32 cycles), so the hold stays at 12 cycles.
+28. **ngspice control lines.** `$p.` is read as a variable named `p.` (use `{$p}`), and `{$c}` is not
+   substituted inside an `if` condition (copy the value to a plain vector first).
+29. **A failed full-scale case hid behind the mid-rail case (R11).** With the first cut's deck, the
+   full-scale case at ss_cold ended P2 0.6 mV from its final value (band 0.4 mV) and printed
+   nothing, and the row passed on the mid-rail case (0.86 us). settle_time_us is now printed once,
+   as the slowest of the three cases, and only when all three are valid.
+30. **Half the tail fails the row, as it must (R11).** A scratch copy with ota1's tail at 5 of its
+   10 units (schematic, ss_hot, 2026-12-23) ended the full-scale case's P2 2.8 mV from its final
+   value (band 0.4 mV), so int1_settle printed no settle_time_us and the row failed as not
+   measured; the mid-rail case alone would have passed.
+31. **The loop's worst reachable state for settling (R13, R19).** A difference-equation run of the
+   loop of architecture section 1 (sines of 0.5 to 0.8 FS at three frequencies and DC inputs from
+   -0.8 to +0.8 FS, 65,536 cycles each) bounds two things. The jump's depth, about
+   0.35 (u - v) - 0.4 y1 volts per side, is largest in the full-scale case from y1 = 0 (1.73
+   against 1.57 at best in the loop), so case fs stays the deepest jump. The highest y1 after a
+   step is 0.81 FS, reached from y1 = 0.38 FS with u = 0.73 FS and v = -1: a 0.44 FS step that ends
+   near the swing's edge. int1_settle's case wst runs that state (u = 0.75 FS). The jump is
+   intrinsic: as P2D rises, Cs1's bottom plate moves by up to 0.8 V and, before ota1 acts, the
+   summing node follows by Cs1/(Cs1 + Ci1 + Cp) of it and the output through Ci1. In the step cycle
+   the lowest node of int1 was ota1's tail at 0.11 V, the summing node 0.27 V and the outputs
+   0.42 V (ss_cold, extracted, jump_lowest_v); the highest was 1.39 V. No n+ junction to the
+   substrate goes below VSS and no node in a VDD well rises above VDD, so none is forward biased,
+   and every step agreed with the charge equation a1 (u - v) vref within 0.25 %, so no charge is
+   lost. The settling times were 1.17 us (fs), 0.94 us (mid) and 1.09 us (wst) at ss_cold and
+   1.26, 1.01 and 1.18 us at ss_hot.
+32. **ota1's offset is over its 3 mV budget.** ota1_ac over ten mismatch samples at tt (make
+   crossings, schematic) gave offsets from -4.1 to +2.3 mV, 3 sigma about the mean 5.0 mV against
+   the 3 mV of architecture section 5. The DC error rows (0.02 FS, 16 mV) keep a wide margin; the
+   budget item stays on signoff/pending until the mismatch is traced (pair, sources or sinks).

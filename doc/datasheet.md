@@ -116,9 +116,9 @@ Not run at the crossings yet: passives against transistors, and the whole-modula
 - **All switch nfets nfet_01v8_lvt, bootstrapped gates on the input, y1 and VREFP switches**: at
   ss_cold a plain transmission gate is off from 0.9 to 1.2 V (review R1). The bootstrap follows the
   capacitor's side for the VREFP switch, so its gate never rises VDD above the far side
-  (docs/design-notes.md, note 9).
+  (doc/design-notes.md, note 9).
 - **ota1 folded cascode, lvt input pair in weak inversion, 2.5 uA tail**: the tail is the lowest
-  that slews Cs1's 0.86 pC per side and settles to 0.1 % in 1.9 us at 85 C (docs/sizing.md); weak
+  that slews Cs1's 0.86 pC per side and settles to 0.1 % in 1.9 us at 85 C (doc/sizing.md); weak
   inversion gives the most gm for the current. Sources and sinks in strong inversion with long L
   keep their noise below the pair's (review R3). 48 um^2 pair devices for 1/f noise and offset.
 - **Unit-device mirrors** (0.25 uA units): the kit's models are binned by width, so a wider

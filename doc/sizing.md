@@ -61,7 +61,7 @@ int2's errors reach the output shaped by the loop (first order at least: in-band
 | 1 % | 1.01 + 4.6 · 0.202 | 1.94 us: 2 % over the 1.9 us phase |
 
 The sense caps went from 37 to 80 fF to hold ota2's output common mode through P1 at ff_hot
-(docs/design-notes.md); int2 now reaches 1 % about 40 ns after P2 ends, by this arithmetic, at
+(doc/design-notes.md); int2 now reaches 1 % about 40 ns after P2 ends, by this arithmetic, at
 ss_hot. int2's error is shaped by the loop; its effect on SNDR comes with the model (pending),
 and a 0.75 uA tail (3 units) is the fix if it matters there.
 
