@@ -1,9 +1,6 @@
-# ota1: the first integrator's folded-cascode OTA with its switched-capacitor CMFB (cells/ota1.spice).
-#
-# The first part of this file holds plain drawing primitives for SKY130 (boxes, contacts, via stacks,
-# MOSFETs with contacts, unit-transistor rows, taps and guard rings, MIM units, labels); they know
-# nothing of ota1 and serve the other int1 cells too. The second part places and wires ota1.
-# All numbers are in um; shapes snap to the 5 nm grid. Rule names in comments are the kit's.
+# ota1 layout
+# The drawing primitives at the top serve int1_sw too. Numbers are in um on the 5 nm grid; rule
+# names in comments are the kit's.
 import klayout.db as db
 
 # ----------------------------------------------------------------------------------------------

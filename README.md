@@ -24,7 +24,7 @@ v = sign(y2); NTF = (1 - z^-1)^2. Full scale is VREFP - VREFN = 0.8 V differenti
 | port | what |
 |---|---|
 | VDD, VSS | 1.62 to 1.98 V |
-| INP, INN | differential input, u = (INP - INN)/(VREFP - VREFN); input common mode (INP + INN)/2 within VCM +/- 0.1 V (issue 4, case 2: it sets ota1's summing-node common mode at 2 VCM - (INP + INN)/2) |
+| INP, INN | differential input, u = (INP - INN)/(VREFP - VREFN); input common mode (INP + INN)/2 within VCM +/- 0.1 V (it sets ota1's summing-node common mode at 2 VCM - (INP + INN)/2) |
 | VREFP, VREFN | VCM +/- 0.4 V from the host |
 | VCM | VDD/2 from the host |
 | IBIAS | sinks 0.5 uA; works from its diode voltage up to VDD - 0.35 V |
@@ -33,27 +33,35 @@ v = sign(y2); NTF = (1 - z^-1)^2. Full scale is VREFP - VREFN = 0.8 V differenti
 
 ## Results
 
-From the CI run of commit 06150e2 on a clean clone (`bash .ci/run`, 2026-12-23, 8 cores; the run of 3512bca gave the same table):
-`signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off): 13 of 20 spec items met,
-every failing item on `signoff/pending`, the planted fault caught. Only SIGNOFF PASS is signed
-off. Every figure is from the **schematic** (transistors, estimated wire loads); rows that the
-specification asks on the extracted integrator are met on the schematic only until the layout
-lands. The table is signoff's spec/table.md of that run.
+From the CI run of commit 44512e9 on a clean clone (`bash .ci/run` with an empty HOME,
+2026-12-23, 8 cores, 2364 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
+15 of 24 spec items met, every failing item on `signoff/pending`, the planted CMFB fault caught.
+`signoff run signoff/int1.toml` ended SIGNOFF PASS: DRC, LVS and extraction of ota1, int1_sw and
+int1_cap, both rows met at every corner on the extracted cells, the planted layout fault caught.
+Only SIGNOFF PASS is signed off.
+
+ota1, int1_sw and int1_cap are simulated from their extracted layouts in both configurations
+(signoff's notes list every other cell as simulated from its SPICE netlist). So the ota1 rows,
+int1_settling and every whole-modulator row below include the extracted first integrator; the
+other blocks are schematic. signoff's own wording "met on the schematic" in the models
+configuration covers both.
+
+Whole modulator (`signoff/ansa.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 77.392 | dB | ss_hot | 77.392 | 80.079 | met on the schematic |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 75.414 | deg | ff_hot | 75.414 | 81.434 | met on the schematic |
-| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.0585 | us | ss_hot | 0.67899 | 1.0585 | met on the schematic |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met on the schematic |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met on the schematic |
+| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.2593 | us | ss_hot | 0.9567 | 1.2593 | met on the schematic |
 | Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.541 | deg | ff_hot | 74.541 | 77.142 | met on the schematic |
-| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.728 | deg | ff_hot | 90.728 | 95.539 | met on the schematic |
+| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.549 | deg | ff_hot | 90.549 | 94.096 | met on the schematic |
 | Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.866 | deg | ff_hot | 81.866 | 83.827 | met on the schematic |
-| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 29.971 | mV | ff_hot | 5.67 | 29.971 | met on the schematic |
+| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.724 | mV | ff_hot | 6.0971 | 23.724 | met on the schematic |
 | Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | 0 | met on the schematic |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | tt | 0.003125 | 0.0046875 | met on the schematic |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.0046875 | FS | tt sample 2 | 0.003125 | 0.0046875 | met on the schematic |
-| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.4891 | uA | tt | 7.4891 | 7.4891 | met on the schematic |
-| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.4891 | uA | tt | 7.4891 | 7.4891 | met on the schematic (stretch) |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | ff_hot | 0.003125 | 0.0046875 | met on the schematic |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.010937 | FS | tt sample 5 | 0.003125 | 0.010937 | met on the schematic |
+| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.529 | uA | tt | 7.529 | 7.529 | met on the schematic |
+| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.529 | uA | tt | 7.529 | 7.529 | met on the schematic (stretch) |
 | SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 |  | dB |  |  |  | not measured |
 | Stretch: SNDR of 84 dB from the model | at least 84 |  | dB |  |  |  | not measured (stretch) |
 | The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 |  | % |  |  |  | not measured |
@@ -62,43 +70,59 @@ lands. The table is signoff's spec/table.md of that run.
 | Decimator through the kit's stock OpenROAD flow: routing violations | at most 0 |  | count |  |  |  | not measured |
 | Decimator setup slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Decimator hold slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors (issue 4, case 2) | at most 0.02 | 0.0046875 | FS | ss_cold uicm=0.1 | 0.003125 | 0.0046875 | met on the schematic |
-| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners (issue 4, case 2) | at most 1.9 | 1.2342 | us | ss_cold uicm=0.1 | 0.86309 | 1.2342 | met on the schematic |
+| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.003125 | FS | ss_cold uicm=-0.1 | 0.003125 | 0.003125 | met on the schematic |
+| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.4399 | us | ss_cold uicm=0.1 | 1.1321 | 1.4399 | met on the schematic |
+| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.3058 | V | ff_hot | 1.7574 | 2.3058 | missed on the schematic |
+| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1452 | V | ss_cold vdd=1.98 | 2.1452 | 2.1452 | missed on the schematic |
+| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.00016009 | FS | ff_hot | 2.2291e-05 | 0.00016009 | met on the schematic |
+| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.0038935 | FS | tt sample 1 | 8.3391e-05 | 0.0038935 | met on the schematic |
+
+Drawn first integrator, extracted (`signoff/int1.toml`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met |
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`):
-it judges the benches against the locked limits in `signoff/ansa.limits.toml`. Only its last line
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails is all on `signoff/pending`.
-It also needs ngspice and the SKY130 kit under `$PDK_ROOT`, and Python with numpy, scipy,
-matplotlib and pytest.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`).
+It judges the benches against the locked limits in `signoff/ansa.limits.toml` and
+`signoff/int1.limits.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that what fails is all on `signoff/pending`. It also needs ngspice, Magic, netgen and KLayout
+(with its Python module, `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and Python with numpy,
+scipy, matplotlib and pytest.
 
 - Main job, the whole modulator at typical (mean error at -0.5 FS, supply current, and
-  `doc/img/mod_tt.png`, the bitstream's running mean and both integrator outputs):
-
-      make run
-
-- Tests (the project's own: measurement code):
-
-      make test
-
+  `doc/img/mod_tt.png`): `make run`
+- Tests (the project's own measurement code): `make test`
+- The drawn cells (ota1, int1_sw, int1_cap) into `build/gds`: `make layout`; their pictures in
+  `doc/img`: `make plots`
 - Sign-off, whole, as CI runs it: `make signoff`; one bench at one corner while designing:
-  `make bench B=int1_settle C=ss_cold`. CI is `.ci/run` (installs the Python packages, runs
-  `make test`, prints `signoff/pending`, runs `signoff run` on each configuration in signoff/).
+  `make bench B=int1_settle C=ss_cold`
+- The crossings of the ranges and ota1's offset over ten samples (long, outside CI):
+  `make crossings`
 
-CI's wall time: 2379 s (39.7 min) on this 8-core machine (commit 06150e2, 2026-12-23; 2489 s for 3512bca), over the 30 min
-aimed at; most of it is 19 whole-modulator transients of 6 to 11 min each and 8 settling runs of
-8 to 12 min, run 8 side by side. A 2-core machine would need about 140 min: over CI's 120.
+CI is `.ci/run`: it installs the Python packages, runs `make test`, builds the layout, prints
+`signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and `signoff/int1.toml`.
+
+CI's wall time: 2364 s (39.4 min) on this 8-core machine (commit 44512e9, 2026-12-23), with
+271 CPU-min in all; that is over the 30 min aimed at. CI was not timed on two cores in this round:
+at 271 CPU-min it would need well over 2 hours there, over CI's 120 min (signoff/pending, ci-time).
+Most of the time goes to the 18 whole-modulator runs of mod_dc and the 8 settling runs.
 
 ## Layout of the repository
 
 - `cells/`: one leaf block a file (bias, ota1, ota2, int1_sw, int1_cap, int2_sw, int2_cap,
   comparator, clockgen, dacdrv), and the levels above (int1, int2, ansa_mod), included by decks.
+- `layout/`: `draw_int1.py` draws ota1, int1_sw and int1_cap with klayout.db (one module a cell);
+  `plot_cells.py` makes their pictures.
 - `benches/`: plain ngspice decks, one for each row (ota1_ac, ota2_ac, int1_settle, mod_tt,
-  mod_dc, startup) and design benches (bias_op, ron_sw, comp, clkgen); `host.spice` is what the
-  host gives the IP in every bench.
-- `measure/`: the bitstream measurement (post step of mod_tt and mod_dc) and the main job's plot.
-- `signoff/`: the configuration, the locked limits' copy and the pending list.
+  mod_dc, startup, boot_stress) and design benches (bias_op, ron_sw, comp, clkgen);
+  `host.spice` is what the host gives the IP in every bench, `int_pair.spice` both integrators
+  with their clocks for the settling bench.
+- `measure/`: the bitstream measurements (post step of mod_tt and mod_dc) and the main job's plot.
+- `signoff/`: the two configurations, the locked limits' copies and the pending list;
+  `signoff/crossings/` the configuration for the crossings (not run by CI).
 - `tests/`: pytest tests; `tests/faults/`: planted faults (patches).
-- `docs/`: datasheet (`datasheet.md`), sizing (`sizing.md`), design notes, review table
-  (`review.md`), the datasheet's plot; `doc/design_review.rst`: the second review's cases (issue 4).
+- `doc/`: datasheet, sizing, design notes, review table (`design_review.rst`), pictures.

@@ -1,9 +1,11 @@
-# Ansa datasheet (first cut, schematic)
+# Ansa datasheet
 
 Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 for a
-microcontroller's housekeeping ADC. Every figure here is from the schematic (kit transistors and
-MIM capacitors, junction areas on every MOSFET, estimated wire loads between blocks), simulated in
-ngspice, and names the run that made it. Nothing here is from a layout or from the model yet.
+microcontroller's housekeeping ADC. The first integrator (ota1, int1_sw, int1_cap) is drawn, and
+every figure of it here is from its extracted layout unless marked schematic; the rest of the
+modulator is schematic (kit transistors and MIM capacitors, junction areas on every MOSFET,
+estimated wire loads between blocks). Each figure names the run that made it. Nothing here is
+from the real-number model yet.
 
 ## Operating conditions and ports
 
@@ -27,27 +29,35 @@ dc_mean_input_cm and int1_settling_input_cm. A single-ended source (INN at VCM) 
 
 ## Results
 
-From the CI run of commit 06150e2 on a clean clone (`bash .ci/run`, 2026-12-23, 8 cores; the run of 3512bca gave the same table):
-`signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off): 13 of 20 spec items met,
-every failing item on `signoff/pending`, the planted fault caught. Only SIGNOFF PASS is signed
-off. Every figure is from the **schematic** (transistors, estimated wire loads); rows that the
-specification asks on the extracted integrator are met on the schematic only until the layout
-lands. 
+From the CI run of commit 44512e9 on a clean clone (`bash .ci/run` with an empty HOME,
+2026-12-23, 8 cores, 2364 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
+15 of 24 spec items met, every failing item on `signoff/pending`, the planted CMFB fault caught.
+`signoff run signoff/int1.toml` ended SIGNOFF PASS: DRC, LVS and extraction of ota1, int1_sw and
+int1_cap, both rows met at every corner on the extracted cells, the planted layout fault caught.
+Only SIGNOFF PASS is signed off.
+
+ota1, int1_sw and int1_cap are simulated from their extracted layouts in both configurations
+(signoff's notes list every other cell as simulated from its SPICE netlist). So the ota1 rows,
+int1_settling and every whole-modulator row below include the extracted first integrator; the
+other blocks are schematic. signoff's own wording "met on the schematic" in the models
+configuration covers both.
+
+Whole modulator (`signoff/ansa.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 77.392 | dB | ss_hot | 77.392 | 80.079 | met on the schematic |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 75.414 | deg | ff_hot | 75.414 | 81.434 | met on the schematic |
-| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.0585 | us | ss_hot | 0.67899 | 1.0585 | met on the schematic |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met on the schematic |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met on the schematic |
+| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.2593 | us | ss_hot | 0.9567 | 1.2593 | met on the schematic |
 | Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.541 | deg | ff_hot | 74.541 | 77.142 | met on the schematic |
-| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.728 | deg | ff_hot | 90.728 | 95.539 | met on the schematic |
+| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.549 | deg | ff_hot | 90.549 | 94.096 | met on the schematic |
 | Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.866 | deg | ff_hot | 81.866 | 83.827 | met on the schematic |
-| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 29.971 | mV | ff_hot | 5.67 | 29.971 | met on the schematic |
+| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.724 | mV | ff_hot | 6.0971 | 23.724 | met on the schematic |
 | Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | 0 | met on the schematic |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | tt | 0.003125 | 0.0046875 | met on the schematic |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.0046875 | FS | tt sample 2 | 0.003125 | 0.0046875 | met on the schematic |
-| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.4891 | uA | tt | 7.4891 | 7.4891 | met on the schematic |
-| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.4891 | uA | tt | 7.4891 | 7.4891 | met on the schematic (stretch) |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | ff_hot | 0.003125 | 0.0046875 | met on the schematic |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.010937 | FS | tt sample 5 | 0.003125 | 0.010937 | met on the schematic |
+| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.529 | uA | tt | 7.529 | 7.529 | met on the schematic |
+| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.529 | uA | tt | 7.529 | 7.529 | met on the schematic (stretch) |
 | SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 |  | dB |  |  |  | not measured |
 | Stretch: SNDR of 84 dB from the model | at least 84 |  | dB |  |  |  | not measured (stretch) |
 | The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 |  | % |  |  |  | not measured |
@@ -56,10 +66,24 @@ lands.
 | Decimator through the kit's stock OpenROAD flow: routing violations | at most 0 |  | count |  |  |  | not measured |
 | Decimator setup slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Decimator hold slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors (issue 4, case 2) | at most 0.02 | 0.0046875 | FS | ss_cold uicm=0.1 | 0.003125 | 0.0046875 | met on the schematic |
-| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners (issue 4, case 2) | at most 1.9 | 1.2342 | us | ss_cold uicm=0.1 | 0.86309 | 1.2342 | met on the schematic |
+| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.003125 | FS | ss_cold uicm=-0.1 | 0.003125 | 0.003125 | met on the schematic |
+| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.4399 | us | ss_cold uicm=0.1 | 1.1321 | 1.4399 | met on the schematic |
+| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.3058 | V | ff_hot | 1.7574 | 2.3058 | missed on the schematic |
+| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1452 | V | ss_cold vdd=1.98 | 2.1452 | 2.1452 | missed on the schematic |
+| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.00016009 | FS | ff_hot | 2.2291e-05 | 0.00016009 | met on the schematic |
+| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.0038935 | FS | tt sample 1 | 8.3391e-05 | 0.0038935 | met on the schematic |
+
+Drawn first integrator, extracted (`signoff/int1.toml`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met |
 
 ## Block figures (design benches, `signoff sim signoff/ansa.toml BENCH --corner C`, schematic)
+
+These are the first cut's runs on the schematic (2026-12-23), kept for the blocks that this round
+did not change; the ota1 and settling figures of the drawn integrator are in the tables above.
 
 Run: `signoff sim signoff/ansa.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/signoff/small` (2026-12-23; the OTA figures are the same in the CI run above).
 
@@ -85,26 +109,101 @@ Run: `signoff sim signoff/ansa.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen -
 | comparator: decides 1 mV in (ns) / current (uA) | 0.69 / 0.025 | 1.47 / 0.021 | 1.18 / 0.024 | 0.47 / 0.136 |
 
 The Ron limit (architecture section 3) is 50 kohm with 1 pF wherever a switch passes a signal;
-every switch type is under 4 kohm at every corner over 0.3 to 1.3 V. The bootstrap's protection
-nfet holds up to 2.0 V (ss_cold) to 2.1 V (ff_hot) drain to source with the switch off and no
-current; that stands open on signoff/pending (bootstrap-stress).
+every switch type is under 4 kohm at every corner over 0.3 to 1.3 V. The bootstrap devices
+are judged by boot_stress (below).
 
 ### Crossings of the ranges (run once, outside CI)
 
-`signoff sim signoff/ansa.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen --corner ff_hot --at vdd=1.62`
-and the same at `--corner ss_cold --at vdd=1.98` (2026-12-23, schematic):
+`signoff sim signoff/crossings/ansa_crossings.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen
+--corner ss_cold_hi,ff_hot_lo,ff_cold_hi,ss_cold_lorc,ff_hot_hirc` (2026-12-23, ota1 and the
+int1 cells extracted, the rest schematic). The corners are ss at -40 C and 1.98 V, ff at 85 C and
+1.62 V, ff at -40 C and 1.98 V, and the passives against the transistors (ss transistors with low
+resistance and capacitance at -40 C and 1.62 V, ff with high at 85 C and 1.98 V).
 
-| figure | ff_hot at 1.62 V | ss_cold at 1.98 V |
+| figure | ss -40 C 1.98 V | ff 85 C 1.62 V | ff -40 C 1.98 V | ss, low RC | ff, high RC |
+|---|---|---|---|---|---|
+| ota1 DC gain (dB) / phase margin (deg) | 80.9 / 79.0 | 74.8 / 78.8 | 80.1 / 77.0 | 78.8 / 76.7 | 76.3 / 80.5 |
+| ota1 CM margin (deg) | 90.5 | 92.0 | 90.5 | 94.9 | 90.3 |
+| ota2 DC gain (dB) / phase margin (deg) | 81.3 / 76.1 | 77.6 / 74.1 | 80.5 / 72.6 | 79.2 / 70.4 | 80.1 / 78.3 |
+| bias cell with IBIAS (uA) | 1.24 | 1.23 | 1.25 | 1.18 | 1.25 |
+| bootstrapped TG Ron max (kohm) | 1.77 | 3.69 | 1.62 | 3.82 | 2.25 |
+| comparator: decides 1 mV in (ns), errors | 0.68, 0 | 0.68, 0 | 0.42, 0 | 1.47, 0 | 0.47, 0 |
+| clock d / g (ns), 2d + g (ns) | 6.9 / 7.6, 22.7 | 10.1 / 10.6, 32.0 | 5.5 / 5.6, 17.2 | 12.3 / 12.9, 38.2 | 6.9 / 7.3, 22.4 |
+| charge transfer, P2D rise to P2 fall (us) | 1.929 | 1.920 | 1.935 | 1.912 | 1.930 |
+
+Every block works at every crossing. The clock's d and g keep 0.5 ns over their 5 ns floor at ff,
+-40 C and 1.98 V, its fastest case. The whole modulator, the settling bench and the bootstrap
+stress bench are not run at the crossings yet (`make crossings` holds them; signoff/pending).
+
+## The drawn first integrator
+
+ota1, int1_sw and int1_cap are leaf cells, each drawn by `layout/draw_int1.py` (klayout.db) and
+checked alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS
+match in netgen (`signoff run signoff/int1.toml`). The nets between the three cells keep
+int1.spice's estimated wire loads until an int1 assembly is drawn.
+
+| cell | size (um) | what is matched |
 |---|---|---|
-| ota1 DC gain (dB) / phase margin (deg) / CM margin (deg) | 77.5 / 76.9 / 92.7 | 81.0 / 76.8 / 91.0 |
-| ota2 DC gain (dB) / phase margin (deg) / CM margin (deg) | 77.6 / 74.1 / 82.8 | 81.3 / 76.1 / 81.3 |
-| bias cell with IBIAS (uA) | 1.23 | 1.24 |
-| bootstrapped TG Ron max (kohm) / largest device voltage (V) | 2.24 / 1.71 | 1.39 / 2.14 |
-| comparator: decides 1 mV in (ns), errors | 0.68, 0 | 0.68, 0 |
-| clock 2d + g (ns) / transfer (us) | 32.0 / 1.920 | 22.7 / 1.929 |
+| ota1 | 68.4 x 50.3 | input pair as 8 + 8 fingers of 6/1 in AABBBBAAAABBBBAA with end dummies; tail, sources, cascodes and sinks as interleaved unit rows with dummies; p-tap and n-tap guard rings |
+| int1_sw | 35.3 x 28.8 | P and N sides mirrored; each bootstrap with its own CT well and cap |
+| int1_cap | 132.3 x 123.2 | 50 units of 10 x 10 um, the four groups centred on the array's middle, N the mirror of P, a ring of 49 dummies on VSS |
 
-Not run at the crossings yet: passives against transistors, and the whole-modulator benches
-(signoff/pending, crossings).
+![ota1](img/layout_ota1.png)
+![int1_sw](img/layout_int1_sw.png)
+![int1_cap](img/layout_int1_cap.png)
+
+Extraction adds about 18 fF between each summing node and the other side's Cs1 top plate and
+17 fF between the two summing nodes (equal on both sides), and 9 fF across each capacitor unit
+(4.6 % on both Cs1 and Ci1, so a1 moves by about 0.1 %). ota1's p2 loop then crosses at 2.2 to
+3.0 MHz against 3.2 to 4.3 MHz on the schematic.
+
+## Settling of the first integrator
+
+int1_settle runs three steps at real clocks, each against a copy held 10x longer for its final
+value: the full-scale step (u = +1, y1 from 0 to +0.4 V), the mid-rail step (u = 0, +0.2 V), and
+the loop's worst reachable state (y1 = 0.38 FS, u = 0.75 FS, v = -1, a 0.35 V step ending at 0.65 V
+differential, from a difference-equation run, design note 31). The row takes the slowest of the
+three. In the same runs int2, the load, reaches 1 % of its step but not 0.1 % within P2 at the
+slow corners; its error is shaped by the loop and is judged by the model (later work).
+
+Settling times (us) from the CI run of 44512e9, extracted first integrator:
+
+| corner | full-scale | mid-rail | worst reachable | int2 to 1 % | lowest int1 node (V) |
+|---|---|---|---|---|---|
+| tt | 1.04 | 0.82 | 0.96 | 0.94 | 0.30 |
+| ss_cold | 1.17 | 0.94 | 1.09 | 1.44 | 0.11 |
+| ss_hot | 1.26 | 1.01 | 1.18 | 1.77 | 0.21 |
+| ff_hot | 0.96 | 0.75 | 0.90 | 0.93 | 0.34 |
+
+With the input common mode at VCM + 0.1 V the slowest case took 1.44 us (ss_cold).
+
+## Bootstrap stress
+
+boot_stress runs two whole modulators at the input's limits (u = +0.75 and -0.75 FS with the
+input common mode at VCM + 0.1 V, 2 pF on each input pin) and prints the highest gate-source,
+gate-drain or drain-source voltage of every bootstrap device from the fourth cycle on. The input
+switch's gate stays within 1.67 V of the far plate, since Cs1's bottom plates are reset to VCM
+before P1D. Other devices still exceed 1.98 V at 1.98 V of supply (design note 25): the rows
+boot_stress and boot_stress_cold_high stand on signoff/pending with their figures.
+
+From the CI run of 44512e9 (extracted int1_sw, schematic int2_sw):
+
+| corner | highest device voltage (V) | where | junction forward (V) |
+|---|---|---|---|
+| tt | 1.93 | VREFP bootstrap of int1, MT1 gate-source | 0.55 |
+| ss_cold | 1.97 | y1 bootstrap of int2, MG2 drain-source | 0.43 |
+| ss_hot | 1.76 | VREFP bootstrap of int2, MNP drain-source | 0.46 |
+| ff_hot | 2.31 | y1 bootstrap of int2, main switch gate-source | 0.68 |
+| ss_cold at 1.98 V | 2.15 | VREFP bootstrap of int2, MNP drain-source | 0.56 |
+
+The junction figure is the largest forward bias of any bootstrap device's junction; the 0.68 V at
+ff_hot is the drain of MT1 (at VDD) against its CT well while CT falls at turn-off.
+
+## Offset
+
+ota1_ac prints ota1's input-referred offset. Over ten mismatch samples at tt (schematic) it lay
+between -4.1 and +2.3 mV, 3 sigma 5.0 mV against a 3 mV budget (design note 32). The unquantised
+DC error of the whole modulator, printed by mod_dc, holds it (table above).
 
 ## Design choices and their reasons
 
@@ -132,7 +231,7 @@ Not run at the crossings yet: passives against transistors, and the whole-modula
 
 ## Supply current
 
-Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.49 uA (mod_tt, schematic, `make run` on 2026-12-23; mean error 0 FS at -0.5 FS). Budget by block
+Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of 44512e9, extracted first integrator; mean error 0 FS at -0.5 FS). Budget by block
 (design benches above, tt): ota1 4.90, ota2 0.98, bias 1.24 (with IBIAS), clock generator and
 DAC driver 0.58, comparator 0.03, bootstraps 0.02; the rest is the switches' gate charge.
 
@@ -145,5 +244,5 @@ bitstream's running mean from cycle 32 for a DC input of -0.5 FS, and both integ
 
 ## Not yet done
 
-The model (SNDR, noise from .noise), the decimator, the layout and extraction, and the planted
-faults that need them are on `signoff/pending`.
+The model (SNDR, noise from .noise), the decimator, and the planted faults that need them are on
+`signoff/pending`, with the rows and repairs still open.
