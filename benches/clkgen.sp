@@ -1,8 +1,8 @@
-* clkgen: four-phase clock generator and DAC driver at 256 kHz, estimated loads
-* The clock generator takes CLK from the host's kit-inverter driver. Each phase output and each
-* complement carries 100 fF (switch gates of both integrators plus route), as the architecture
-* estimates. dacdrv takes P2D and a Q/QB pair from kit inverters that change 200 ns after each CLK
-* rise (as the comparator's latch does) and alternates the bit each cycle; its outputs carry 100 fF.
+* clkgen: four-phase clock generator and DAC driver at 256 kHz, real gate loads
+* The clock generator takes CLK from the host's kit-inverter driver and VCM from the host's
+* buffer. Each phase line carries the gates it drives in the IP plus its route. dacdrv takes P2D
+* and a Q/QB pair from kit inverters that change 200 ns after each CLK rise (as the comparator's
+* latch does) and alternates the bit each cycle; its outputs carry 100 fF.
 * Printed (over two whole cycles after one cycle of start):
 *   d_ns        smallest delay P1 to P1D and P2 to P2D, both edges, at VDD/2
 *   g_ns        smallest gap from the last P1-family output turning off (P1, P1D falling, P1B, P1DB
@@ -21,18 +21,48 @@
 
 Xsup VDDP host_supply
 Xclk VDDP CLK host_clk
+XREF VREFP VREFN VCM host_refs
 VMG VDDP VDDG 0
 VMD VDDP VDDD 0
 XCG VDDG 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clockgen
-* Estimated phase-line loads: switch gates of both integrators plus route.
-CP1 P1 0 100f
-CP1B P1B 0 100f
-CP1D P1D 0 100f
-CP1DB P1DB 0 100f
-CP2 P2 0 100f
-CP2B P2B 0 100f
-CP2D P2D 0 100f
-CP2DB P2DB 0 100f
+* Phase-line loads: the gates each line drives in int1_sw, int2_sw, ota1, ota2, the comparator
+* and dacdrv, at their own sizes (m = copies), channel ends on the node they sit on in the IP
+* (VCM for the switches, a rail for the gates whose source is one), and 25 fF of route each as in
+* ansa_mod. P1 carries the most: about 120 fF of gates (12 um^2) and its route.
+* P1: CMFB refresh switches, bottom-plate and top-plate switches, the comparator's tail and resets
+XLP1A VCM P1 VCM 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+XLP1B VCM P1 VCM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XLP1C VCM P1 VCM 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+XLP1D 0 P1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP1E VDDP P1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+* P1B, P2B: CMFB refresh switches
+XLP1BA VCM P1B VCM VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+XLP2BA VCM P2B VCM VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+* P1D: bootstraps of the input and y1 switches, Cd2's reset
+XLP1DA VDDP P1D VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+XLP1DB VCM P1D VCM 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+XLP1DC VCM P1D VCM 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* P1DB: bootstraps' pull-downs, the TGs' pfet halves, the bottom-plate reset
+XLP1DBA 0 P1DB 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+XLP1DBB VCM P1DB VCM VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XLP1DBC VCM P1DB VCM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* P2: CMFB refresh switches, summing-node switches
+XLP2A VCM P2 VCM 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+XLP2B VCM P2 VCM 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+XLP2C VCM P2 VCM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* P2D: Cs2's bottom-plate switches, dacdrv's NANDs (P2DB drives no gate)
+XLP2DA VCM P2D VCM 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XLP2DB 0 P2D 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+XLP2DC VDDP P2D VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
+* route
+CWP1 P1 0 25f
+CWP1B P1B 0 25f
+CWP1D P1D 0 25f
+CWP1DB P1DB 0 25f
+CWP2 P2 0 25f
+CWP2B P2B 0 25f
+CWP2D P2D 0 25f
+CWP2DB P2DB 0 25f
 
 * Decision stand-in: the bit flips 200 ns after each CLK rise; kit inverters give Q and QB.
 VQS qs 0 pulse(0 {vdd} {tclk/4+200n} 1n 1n {tclk-1n} {2*tclk})

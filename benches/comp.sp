@@ -1,42 +1,82 @@
-* comp: StrongARM comparator at 256 kHz, 1 mV and 0.4 V differential inputs of alternating sign
-* The comparator under test (XC) sees VCM +/- 0.5 mV, the sign flipping at each falling edge of CLK,
-* through 1 kohm per side with 0.8 pF to ground (the second integrator's output and Ci2), so its
-* kickback lands on a realistic node. A second comparator (XL) sees +/- 0.2 V per side (0.4 V
-* differential). CLK comes from the host's kit-inverter driver (it stands for P1). Each comparator
-* has its own supply ammeter; idd_ua is XC's average over eight whole cycles, DOUT's 50 fF included.
-* Printed: t_decide_ns (worst time from CLK rising to Q crossing VDD/2, both signs, 8 decisions),
-* idd_ua, errors (wrong DOUT, 1 us after CLK rose, over 10 decisions of each comparator).
+* comp: StrongARM comparator on ota2's held output at 256 kHz
+* Each comparator (XC 1 mV, XL 0.2 V, alternating sign) decides on a real second integrator
+* clocked by the clock generator, so its kickback lands on ota2's output in hold. int2's
+* references sit at VCM and both its DAC lines are held off: y2 moves only by a2 y1. A switched DAC
+* on references at VCM still injected a charge that depends on the bit (a bootstrapped gate on one
+* side, a plain nfet on the other) and walked XC's 1 mV away. Printed: t_decide_ns (worst P1 rise
+* to Q at VDD/2, 8 decisions), idd_ua (XC over eight cycles, DOUT's 50 fF included), errors (wrong
+* DOUT 1 us after P1 rose, 10 decisions of each comparator).
 .param vstart=1 tramp=1n
 .include host.spice
+.include ../cells/bias.spice
+.include ../cells/clockgen.spice
+.include ../cells/ota2.spice
+.include ../cells/int2_sw.spice
+.include ../cells/int2_cap.spice
 .include ../cells/comparator.spice
-.param vsmall=0.5m vlarge=0.2
+.include ../cells/dacdrv.spice
+.param vsmall=1m vlarge=0.2
 
 Xsup VDDP host_supply
 Xclk VDDP CLK host_clk
+XREF VREFP VREFN VCM host_refs
+XHIB VDDP IBIAS host_ibias
+XBIAS VDDP 0 IBIAS VBN VBNC VBP VBPC bias
+XCG VDDP 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clockgen
 VMC VDDP VDDC 0
 VML VDDP VDDL 0
 
-* Input of XC: negative at the first decision (t = tclk/4), positive at the second, and so on.
-VIP ip 0 pulse({vcm-vsmall} {vcm+vsmall} {3*tclk/4} 10n 10n {tclk-10n} {2*tclk})
-VIN in 0 pulse({vcm+vsmall} {vcm-vsmall} {3*tclk/4} 10n 10n {tclk-10n} {2*tclk})
-RIP ip INP 1k
-RIN in INN 1k
-CIP INP 0 0.8p
-CIN INN 0 0.8p
-XC VDDC 0 INP INN CLK Q QB DOUT comparator
-CDOUT DOUT 0 50f
-* Estimated loads on Q and QB: dacdrv's NAND gates and 20 um of route.
-CQ Q 0 5f
-CQB QB 0 5f
+* y1 per side steps 100 ns after each CLK fall: -v in the first sample (y2 starts at 0), then
+* +2v, -2v, ..., so that a2 = 1/2 makes y2 alternate between -v and +v
+VYS ys 0 pulse({-2*vsmall} {2*vsmall} {3*tclk/4+100n} 1n 1n {tclk-1n} {2*tclk})
+VYF yf ys pwl(0 {vsmall} {3*tclk/4+100n} {vsmall} {3*tclk/4+101n} 0)
+EYSP Y1SP VCM yf 0 1
+EYSN Y1SN VCM yf 0 -1
+VYL yl 0 pulse({-2*vlarge} {2*vlarge} {3*tclk/4+100n} 1n 1n {tclk-1n} {2*tclk})
+VYG yg yl pwl(0 {vlarge} {3*tclk/4+100n} {vlarge} {3*tclk/4+101n} 0)
+EYLP Y1LP VCM yg 0 1
+EYLN Y1LN VCM yg 0 -1
 
-* Input of XL: the same pattern at 0.4 V differential.
-VLP lp 0 pulse({vcm-vlarge} {vcm+vlarge} {3*tclk/4} 10n 10n {tclk-10n} {2*tclk})
-VLN ln 0 pulse({vcm+vlarge} {vcm-vlarge} {3*tclk/4} 10n 10n {tclk-10n} {2*tclk})
-RLP lp LP 1k
-RLN ln LN 1k
-CLP LP 0 0.8p
-CLN LN 0 0.8p
-XL VDDL 0 LP LN CLK QL QBL DOUTL comparator
+* int2 as in cells/int2.spice, with CTRL and the summing nodes brought out. Each summing node
+* takes its DC from its own output through 1e9 H (as Ci2 closes it), and CTRL from what the
+* switched-capacitor CMFB settles to: the operating point then starts ota2 at its common mode,
+* and over the run the inductors carry no current that matters (1e-15 A at 0.1 V).
+.subckt int2_held VDD Y1P Y1N VCM Y2P Y2N VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB
+XSW VDD 0 Y1P Y1N VCM VCM VCM C2PB C2NB D2PB D2NB C2PT C2NT X2P X2N
++ P1 P1B P1D P1DB P2 P2B P2D P2DB 0 VDD 0 VDD int2_sw
+XCAP C2PT C2PB D2PB C2NT C2NB D2NB X2P Y2P X2N Y2N int2_cap
+XOTA VDD 0 X2N X2P Y2P Y2N VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CTRL CTRL ota2
+CWBP C2PB 0 3f
+CWBN C2NB 0 3f
+CWDP D2PB 0 3f
+CWDN D2NB 0 3f
+CWTP C2PT 0 3f
+CWTN C2NT 0 3f
+CWXP X2P 0 2f
+CWXN X2N 0 2f
+CWYP Y2P 0 6f
+CWYN Y2N 0 6f
+LDP Y2P X2P 1e9
+LDN Y2N X2N 1e9
+BCD CD 0 V = min(max(v(VBN) + (v(Y2P) + v(Y2N))/2 - v(VCM), 0.3), 1.2)
+LCD CD CTRL 1e9
+.ends int2_held
+
+* XC: 1 mV
+XIS VDDP Y1SP Y1SN VCM Y2SP Y2SN VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB int2_held
+XC VDDC 0 Y2SP Y2SN P1 Q QB DOUT comparator
+CDOUT DOUT 0 50f
+XDAC VDDP 0 Q QB P2D DP DPB DN DNB dacdrv
+CWQ Q 0 3f
+CWQB QB 0 3f
+CDP DP 0 100f
+CDPB DPB 0 100f
+CDN DN 0 100f
+CDNB DNB 0 100f
+
+* XL: 0.2 V
+XIL VDDP Y1LP Y1LN VCM Y2LP Y2LN VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB int2_held
+XL VDDL 0 Y2LP Y2LN P1 QL QBL DOUTL comparator
 CDOUTL DOUTL 0 50f
 CQL QL 0 5f
 CQBL QBL 0 5f
@@ -50,28 +90,34 @@ CQBL QBL 0 5f
 .option method=gear reltol=1e-5 vntol=1e-8
 
 * Measures are taken in the control part from the run itself: VDD/2 from the supply pin, the clock
-* edges from CLK, so nothing depends on a constant copied here.
+* edges from P1, so nothing depends on a constant copied here.
 .control
 set num_threads=1
-save clk q dout doutl vddc vmc#branch
-tran 1n 39.5u
+save p1 q dout doutl vddc vmc#branch y2sp y2sn y2lp y2ln
+tran 1n 43.5u
 let vh = v(vddc)[10]/2
-* First CLK rise and the period.
-meas tran tr1 when v(clk)=$&vh rise=1
-meas tran tr2 when v(clk)=$&vh rise=2
+* second P1 rise (the first decision on a known y2) and the period
+meas tran tr1 when v(p1)=$&vh rise=2
+meas tran tr2 when v(p1)=$&vh rise=3
 let tper = tr2 - tr1
-* Decisions 1 to 8 (decision 0 starts from the .ic state): worst CLK-to-Q delay, both signs.
+let y2s = v(y2sp) - v(y2sn)
+let y2l = v(y2lp) - v(y2ln)
+let tfirst = tr1 - 50e-9
+meas tran y2s1 find y2s at=$&tfirst
+meas tran y2l1 find y2l at=$&tfirst
+echo "y2 before the first decision: $&y2s1 V (XC), $&y2l1 V (XL)"
+* decisions 1 to 8: worst P1-to-Q delay, both signs
 let tw = 0
 let k = 1
 while k < 9
   let t0 = tr1 + k*tper - 100e-9
-  meas tran tdk trig v(clk) val=$&vh rise=1 td=$&t0 targ v(q) val=$&vh cross=1 td=$&t0
+  meas tran tdk trig v(p1) val=$&vh rise=1 td=$&t0 targ v(q) val=$&vh cross=1 td=$&t0
   if tdk > tw
     let tw = tdk
   end
   let k = k + 1
 end
-* Errors: DOUT 1 us after each of 10 CLK rises; odd decisions expect 1, even ones 0.
+* errors: DOUT 1 us after each of 10 P1 rises; even decisions expect 0, odd ones 1
 let err = 0
 let k = 0
 while k < 10
@@ -96,7 +142,7 @@ while k < 10
   end
   let k = k + 1
 end
-* Average supply current of XC over eight whole cycles.
+* XC's supply current over eight whole cycles
 let ta = tr1 + tper
 let tb = tr1 + 9*tper
 meas tran iavg avg i(vmc) from=$&ta to=$&tb

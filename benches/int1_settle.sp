@@ -5,8 +5,8 @@ Ansa int1 settling: full-scale, mid-rail and worst reachable steps at real clock
 *   wst  the loop's worst reachable state (a difference-equation run of the loop, doc/design-notes.md):
 *        u = +1 and v = +1, then u = 0.75 from cycle N - 2 and v = -1 from cycle N - 1,
 *        so y1 steps +0.30 -> +0.65 V, ending near the swing's edge
-* Each case runs twice: A at the real clock, B with its clock stopped in the step cycle's P2,
-* held 10x longer; B's output there is the final value.
+* Each case runs once, with its clock stopped in the step cycle's P2: up to the host clock's next
+* rising edge its P2 is the real one, and the held P2 after it gives the final value.
 .param vstart=1 tramp=1n
 .param uicm=0
 .include host.spice
@@ -21,17 +21,11 @@ XSUP vdd host_supply
 XREF vrefp vrefn vcm host_refs
 XCLK vdd clka host_clk
 
-* clock B: clock A gated off from the step cycle's P2 on (EN falls while CLK is low)
+* gate the clock off from the step cycle's P2 on (EN falls while CLK is low)
 VEN en0 0 pwl(0 {vdd} {tstep0+0.75*tclk} {vdd} {tstep0+0.75*tclk+2n} 0)
 XEN1 en0 0 0 vdd vdd en1 sky130_fd_sc_hd__inv_2
 XEN2 en1 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
-XAND clka en 0 0 vdd vdd clkb sky130_fd_sc_hd__and2_2
-* clock A stopped half a microsecond into the cycle after the step, once everything is measured,
-* so that the rest of the run is quiet
-VENA ena0 0 pwl(0 {vdd} {tstep0+tclk+0.5u} {vdd} {tstep0+tclk+0.5u+2n} 0)
-XENA1 ena0 0 0 vdd vdd ena1 sky130_fd_sc_hd__inv_2
-XENA2 ena1 0 0 vdd vdd ena sky130_fd_sc_hd__inv_2
-XANDA clka ena 0 0 vdd vdd clkag sky130_fd_sc_hd__and2_2
+XAND clka en 0 0 vdd vdd clkg sky130_fd_sc_hd__and2_2
 
 * v (inverted, then two kit inverters), changing 50 ns after CLK rises as the comparator's does
 * fs: -1 from the step cycle
@@ -55,39 +49,33 @@ XQ3B q3 0 0 vdd vdd q3b sky130_fd_sc_hd__inv_2
 
 * case fs
 XINF inpf innf host_input uin=1 uicm={uicm}
-XIBA1 vdd iba1 host_ibias
-XIBB1 vdd ibb1 host_ibias
-XAfs vdd inpf innf vrefp vrefn vcm iba1 clkag q1 q1b y1pafs y1nafs y2pafs y2nafs int_pair
-XBfs vdd inpf innf vrefp vrefn vcm ibb1 clkb q1 q1b y1pbfs y1nbfs y2pbfs y2nbfs int_pair
+XIB1 vdd ib1 host_ibias
+Xfs vdd inpf innf vrefp vrefn vcm ib1 clkg q1 q1b y1pfs y1nfs y2pfs y2nfs int_pair
 * case mid
 XINM inpm innm host_input uin=0 uicm={uicm}
-XIBA2 vdd iba2 host_ibias
-XIBB2 vdd ibb2 host_ibias
-XAmid vdd inpm innm vrefp vrefn vcm iba2 clkag q2 q2b y1pamid y1namid y2pamid y2namid int_pair
-XBmid vdd inpm innm vrefp vrefn vcm ibb2 clkb q2 q2b y1pbmid y1nbmid y2pbmid y2nbmid int_pair
+XIB2 vdd ib2 host_ibias
+Xmid vdd inpm innm vrefp vrefn vcm ib2 clkg q2 q2b y1pmid y1nmid y2pmid y2nmid int_pair
 * case wst: u moves in the P2 of cycle N - 3, while the input switches are open
 XINW inpw innw host_input_step u0=1 u1=0.75 tu={tstep0-2.5*tclk} uicm={uicm}
-XIBA3 vdd iba3 host_ibias
-XIBB3 vdd ibb3 host_ibias
-XAwst vdd inpw innw vrefp vrefn vcm iba3 clkag q3 q3b y1pawst y1nawst y2pawst y2nawst int_pair
-XBwst vdd inpw innw vrefp vrefn vcm ibb3 clkb q3 q3b y1pbwst y1nbwst y2pbwst y2nbwst int_pair
+XIB3 vdd ib3 host_ibias
+Xwst vdd inpw innw vrefp vrefn vcm ib3 clkg q3 q3b y1pwst y1nwst y2pwst y2nwst int_pair
 
 .tran 1n {tend} 0 50n
 .save v(clka) v(vdd)
-+ v(y1pafs) v(y1nafs) v(y1pbfs) v(y1nbfs) v(y2pafs) v(y2nafs) v(y2pbfs) v(y2nbfs) v(xafs.p2d)
-+ v(y1pamid) v(y1namid) v(y1pbmid) v(y1nbmid) v(y2pamid) v(y2namid) v(y2pbmid) v(y2nbmid) v(xamid.p2d)
-+ v(y1pawst) v(y1nawst) v(y1pbwst) v(y1nbwst) v(y2pawst) v(y2nawst) v(y2pbwst) v(y2nbwst) v(xawst.p2d)
-+ v(xafs.xi1.xp) v(xafs.xi1.xn) v(xafs.xi1.cspt) v(xafs.xi1.csnt) v(xafs.xi1.cspb) v(xafs.xi1.csnb)
-+ v(xafs.xi1.ctrl) v(xafs.xi1.xota.fn) v(xafs.xi1.xota.fp) v(xafs.xi1.xota.sn) v(xafs.xi1.xota.sp) v(xafs.xi1.xota.tail)
-+ v(xawst.xi1.xp) v(xawst.xi1.xn) v(xawst.xi1.cspt) v(xawst.xi1.csnt) v(xawst.xi1.cspb) v(xawst.xi1.csnb)
-+ v(xawst.xi1.ctrl) v(xawst.xi1.xota.fn) v(xawst.xi1.xota.fp) v(xawst.xi1.xota.sn) v(xawst.xi1.xota.sp) v(xawst.xi1.xota.tail)
++ v(y1pfs) v(y1nfs) v(y2pfs) v(y2nfs) v(xfs.p2d)
++ v(y1pmid) v(y1nmid) v(y2pmid) v(y2nmid) v(xmid.p2d)
++ v(y1pwst) v(y1nwst) v(y2pwst) v(y2nwst) v(xwst.p2d)
++ v(xfs.xi1.xp) v(xfs.xi1.xn) v(xfs.xi1.cspt) v(xfs.xi1.csnt) v(xfs.xi1.cspb) v(xfs.xi1.csnb)
++ v(xfs.xi1.ctrl) v(xfs.xi1.xota.fn) v(xfs.xi1.xota.fp) v(xfs.xi1.xota.sn) v(xfs.xi1.xota.sp) v(xfs.xi1.xota.tail)
++ v(xwst.xi1.xp) v(xwst.xi1.xn) v(xwst.xi1.cspt) v(xwst.xi1.csnt) v(xwst.xi1.cspb) v(xwst.xi1.csnb)
++ v(xwst.xi1.ctrl) v(xwst.xi1.xota.fn) v(xwst.xi1.xota.fp) v(xwst.xi1.xota.sn) v(xwst.xi1.xota.sp) v(xwst.xi1.xota.tail)
 
 .control
 set num_threads=1
 run
 
 * times restate the parameters above (tclk from benches/host.spice, nstep = 12), since control
-* lines cannot read them: y1 before the step, B's final value, the step cycle
+* lines cannot read them: y1 before the step, the final value in the held P2, the step cycle
 let tclk = 1/256e3
 let tstep0 = tclk/4 + 12*tclk
 let t_before = tstep0 + tclk/4
@@ -113,29 +101,28 @@ foreach c $cases
   let kk = k
   let nominal = $steps[$&kk]
 
-  * P2D rising in the step cycle; the end of A's P2 is its next CLK rise
-  meas tran tp2d{$c} when v(xa{$c}.p2d)=$&vhalf rise=1 td=$&t_before
+  * P2D rising in the step cycle; the real P2 ends at the host clock's next rise
+  meas tran tp2d{$c} when v(x{$c}.p2d)=$&vhalf rise=1 td=$&t_before
   meas tran tp2{$c} when v(clka)=$&vhalf rise=1 td=$&t_inp2
   let t_on = tp2d{$c}
   let t_off = tp2{$c}
-  let ya = v(y1pa{$c}) - v(y1na{$c})
-  let yb = v(y1pb{$c}) - v(y1nb{$c})
+  let ya = v(y1p{$c}) - v(y1n{$c})
   meas tran y0{$c} find ya at=$&t_before
-  meas tran yf{$c} find yb at=$&t_final
-  meas tran p0{$c} find v(y1pa{$c}) at=$&t_before
-  meas tran n0{$c} find v(y1na{$c}) at=$&t_before
-  meas tran pf{$c} find v(y1pb{$c}) at=$&t_final
-  meas tran nf{$c} find v(y1nb{$c}) at=$&t_final
+  meas tran yf{$c} find ya at=$&t_final
+  meas tran p0{$c} find v(y1p{$c}) at=$&t_before
+  meas tran n0{$c} find v(y1n{$c}) at=$&t_before
+  meas tran pf{$c} find v(y1p{$c}) at=$&t_final
+  meas tran nf{$c} find v(y1n{$c}) at=$&t_final
   let inside = (p0{$c} ge lo) and (p0{$c} le hi) and (n0{$c} ge lo) and (n0{$c} le hi) and (pf{$c} ge lo) and (pf{$c} le hi) and (nf{$c} ge lo) and (nf{$c} le hi)
   let step = yf{$c} - y0{$c}
   let charge_err = 100*(step - nominal)/nominal
   echo "case $c: step $&step V against $&nominal V ($&charge_err %)"
 
   * the p2d jump: lowest and highest output in the step cycle
-  meas tran jlop{$c} min v(y1pa{$c}) from=$&t_cyc0 to=$&t_cyc1
-  meas tran jlon{$c} min v(y1na{$c}) from=$&t_cyc0 to=$&t_cyc1
-  meas tran jhip{$c} max v(y1pa{$c}) from=$&t_cyc0 to=$&t_cyc1
-  meas tran jhin{$c} max v(y1na{$c}) from=$&t_cyc0 to=$&t_cyc1
+  meas tran jlop{$c} min v(y1p{$c}) from=$&t_cyc0 to=$&t_cyc1
+  meas tran jlon{$c} min v(y1n{$c}) from=$&t_cyc0 to=$&t_cyc1
+  meas tran jhip{$c} max v(y1p{$c}) from=$&t_cyc0 to=$&t_cyc1
+  meas tran jhin{$c} max v(y1n{$c}) from=$&t_cyc0 to=$&t_cyc1
 
   * settling to 0.1 % of the step, only for a step of its nominal size +/-2 % inside the swing
   let band = 0.001*abs(step)
@@ -160,10 +147,9 @@ foreach c $cases
   end
 
   * int2 (int1's load) to 1 % and 0.1 % of its own step
-  let za = v(y2pa{$c}) - v(y2na{$c})
-  let zb = v(y2pb{$c}) - v(y2nb{$c})
+  let za = v(y2p{$c}) - v(y2n{$c})
   meas tran z0{$c} find za at=$&t_before
-  meas tran zf{$c} find zb at=$&t_final
+  meas tran zf{$c} find za at=$&t_final
   let zstep = zf{$c} - z0{$c}
   let zfin = zf{$c}
   let zerr = abs(za - zfin)
@@ -213,8 +199,8 @@ let highest = -9
 foreach c fs wst
   foreach n $nodes
     let w = (time ge t_cyc0) and (time le t_cyc1)
-    let nmin = vecmin(v(xa{$c}.xi1.{$n})*w + 9*(1 - w))
-    let nmax = vecmax(v(xa{$c}.xi1.{$n})*w - 9*(1 - w))
+    let nmin = vecmin(v(x{$c}.xi1.{$n})*w + 9*(1 - w))
+    let nmax = vecmax(v(x{$c}.xi1.{$n})*w - 9*(1 - w))
     echo "jump $c: $n from $&nmin to $&nmax V"
     if nmin lt lowest
       let lowest = nmin

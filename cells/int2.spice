@@ -12,7 +12,7 @@
 XSW VDD VSS Y1P Y1N VREFP VREFN VCM C2PB C2NB D2PB D2NB C2PT C2NT X2P X2N
 + P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB int2_sw
 XCAP C2PT C2PB D2PB C2NT C2NB D2NB X2P Y2P X2N Y2N int2_cap
-XOTA VDD VSS X2N X2P Y2P Y2N VCM VBN VBNC VBP VBPC P1 P1B P2 P2B ota2
+XOTA VDD VSS X2N X2P Y2P Y2N VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CTRL CTRL ota2
 * switch to capacitor array: about 25 um each
 CWBP C2PB VSS 3f
 CWBN C2NB VSS 3f

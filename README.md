@@ -115,7 +115,7 @@ Most of the time goes to the 18 whole-modulator runs of mod_dc and the 8 settlin
 
 - `cells/`: one leaf block a file (bias, ota1, ota2, int1_sw, int1_cap, int2_sw, int2_cap,
   comparator, clockgen, dacdrv), and the levels above (int1, int2, ansa_mod), included by decks.
-- `layout/`: `draw_int1.py` draws ota1, int1_sw and int1_cap with klayout.db (one module a cell);
+- `layout/`: `draw_int1.py` draws ota1, int1_sw and int1_cap with klayout.db, all three in one script;
   `plot_cells.py` makes their pictures.
 - `benches/`: plain ngspice decks, one for each row (ota1_ac, ota2_ac, int1_settle, mod_tt,
   mod_dc, startup, boot_stress) and design benches (bias_op, ron_sw, comp, clkgen);
