@@ -11,7 +11,7 @@ Ansa int1 settling: full-scale, mid-rail and worst reachable steps at real clock
 .param uicm=0
 .include host.spice
 .include int_pair.spice
-.options reltol=1e-5 vntol=1e-6 klu
+.options reltol=1e-5 vntol=1e-6 klu bypass=1
 
 .param nstep=12
 .param tstep0={tclk/4+nstep*tclk}

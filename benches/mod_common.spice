@@ -29,7 +29,7 @@ CDOUT dout 0 50f
 * decisions disagreed with the sign of y2, some at 170 mV, and y2 swung to 1.1 V. With trtol 1,
 * 1 of 256 disagreed (at 1.2 mV), as at reltol 1e-4 (none), with the same mean error (0), supply
 * current (7.49 uA) and peaks (y1 0.73 V, y2 0.34 V) at tt, in half the time (doc/design-notes.md).
-.options reltol=1e-3 trtol=1 klu
+.options reltol=1e-3 trtol=1 klu bypass=1
 .save v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vmdd) i(vmib)
 + v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
 
