@@ -1,11 +1,12 @@
 * comp: StrongARM comparator on ota2's held output at 256 kHz
 * Each comparator (XC 1 mV, XL 0.2 V, alternating sign) decides on a real second integrator
 * clocked by the clock generator, so its kickback lands on ota2's output in hold. int2's
-* references sit at VCM and both its DAC lines are held off: y2 moves only by a2 y1. A switched DAC
-* on references at VCM still injected a charge that depends on the bit (a bootstrapped gate on one
-* side, a plain nfet on the other) and walked XC's 1 mV away. Printed: t_decide_ns (worst P1 rise
-* to Q at VDD/2, 8 decisions), idd_ua (XC over eight cycles, DOUT's 50 fF included), errors (wrong
-* DOUT 1 us after P1 rose, 10 decisions of each comparator).
+* references sit at VCM and its DAC lines hold DP and DN on, so each Cd2 bottom plate sits on both
+* reference pins and never floats: y2 moves only by a2 y1. With dacdrv switching the DAC lines,
+* XC's 1 mV walked away at tt: the reference switches inject a charge that depends on the bit (a
+* bootstrapped gate on one side, a plain nfet on the other).
+* Printed: t_decide_ns (worst P1 rise to Q at VDD/2, 8 decisions), idd_ua (XC over eight cycles,
+* DOUT's 50 fF included), errors (wrong DOUT 1 us after P1 rose, 10 decisions of each comparator).
 .param vstart=1 tramp=1n
 .include host.spice
 .include ../cells/bias.spice
@@ -37,13 +38,14 @@ VYG yg yl pwl(0 {vlarge} {3*tclk/4+100n} {vlarge} {3*tclk/4+101n} 0)
 EYLP Y1LP VCM yg 0 1
 EYLN Y1LN VCM yg 0 -1
 
-* int2 as in cells/int2.spice, with CTRL and the summing nodes brought out. Each summing node
-* takes its DC from its own output through 1e9 H (as Ci2 closes it), and CTRL from what the
-* switched-capacitor CMFB settles to: the operating point then starts ota2 at its common mode,
-* and over the run the inductors carry no current that matters (1e-15 A at 0.1 V).
-.subckt int2_held VDD Y1P Y1N VCM Y2P Y2N VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB
+* int2 as in cells/int2.spice, with CTRL and the summing nodes brought out. Until INIT falls at
+* 10 ns, each summing node takes its DC from its own output (as Ci2 closes it) and CTRL the value
+* that the switched-capacitor CMFB settles to, so the operating point starts ota2 at its common
+* mode with y2 = 0. Held through 1e9 H for the whole run instead, some corners stopped at t = 0
+* (timestep too small) and others started y2 up to 1.5 mV off.
+.subckt int2_held VDD Y1P Y1N VCM Y2P Y2N VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB INIT
 XSW VDD 0 Y1P Y1N VCM VCM VCM C2PB C2NB D2PB D2NB C2PT C2NT X2P X2N
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB 0 VDD 0 VDD int2_sw
++ P1 P1B P1D P1DB P2 P2B P2D P2DB VDD 0 VDD 0 int2_sw
 XCAP C2PT C2PB D2PB C2NT C2NB D2NB X2P Y2P X2N Y2N int2_cap
 XOTA VDD 0 X2N X2P Y2P Y2N VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CTRL CTRL ota2
 CWBP C2PB 0 3f
@@ -56,14 +58,16 @@ CWXP X2P 0 2f
 CWXN X2N 0 2f
 CWYP Y2P 0 6f
 CWYN Y2N 0 6f
-LDP Y2P X2P 1e9
-LDN Y2N X2N 1e9
+SDP Y2P X2P INIT 0 swinit
+SDN Y2N X2N INIT 0 swinit
 BCD CD 0 V = min(max(v(VBN) + (v(Y2P) + v(Y2N))/2 - v(VCM), 0.3), 1.2)
-LCD CD CTRL 1e9
+SCD CD CTRL INIT 0 swinit
 .ends int2_held
+.model swinit sw vt=0.5 vh=0 ron=1k roff=1e16
+VINIT INIT 0 pwl(0 1 10n 1 11n 0)
 
 * XC: 1 mV
-XIS VDDP Y1SP Y1SN VCM Y2SP Y2SN VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB int2_held
+XIS VDDP Y1SP Y1SN VCM Y2SP Y2SN VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB INIT int2_held
 XC VDDC 0 Y2SP Y2SN P1 Q QB DOUT comparator
 CDOUT DOUT 0 50f
 XDAC VDDP 0 Q QB P2D DP DPB DN DNB dacdrv
@@ -75,7 +79,7 @@ CDN DN 0 100f
 CDNB DNB 0 100f
 
 * XL: 0.2 V
-XIL VDDP Y1LP Y1LN VCM Y2LP Y2LN VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB int2_held
+XIL VDDP Y1LP Y1LN VCM Y2LP Y2LN VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB INIT int2_held
 XL VDDL 0 Y2LP Y2LN P1 QL QBL DOUTL comparator
 CDOUTL DOUTL 0 50f
 CQL QL 0 5f

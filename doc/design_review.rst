@@ -100,10 +100,13 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
    * - R15
      - Benches load the OTAs with stand-ins and reach inside drawn cells.
      - medium
-     - ota1 brings its CM break out as CTRLG and CTRLF; ota1_ac loads ota1 with int1_sw, int1_cap,
-       int2_sw and int2_cap and probes ports only; the switch cells are flat (no helper
-       subcircuits).
-     - ota1_ac in both configurations. Open for ota2_ac, comp and clkgen (signoff/pending: r15).
+     - ota1 and ota2 bring their CM break out as CTRLG and CTRLF, joined in int1.spice and
+       int2.spice; ota1_ac and ota2_ac load each OTA with its own integrator's switch and
+       capacitor cells (and int2's or the comparator after them) and probe ports only; comp decides
+       on a real int2 whose ota2 holds y2; clkgen loads each phase with the gates it drives (about
+       120 fF on P1) and 25 fF of route; switch cells, ota2 and clockgen are flat.
+     - ota1_ac in both configurations, ota2_ac, comp and clkgen at every corner and at the
+       crossings (design note 35). Closed.
    * - R16
      - Fast edges at ff, -40 C, 1.98 V, and int2's settling, are measured nowhere.
      - medium
@@ -113,9 +116,12 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
    * - R17
      - CI would take about 140 min on two cores.
      - high
-     - KLU in the whole-modulator and settling decks (0.56 to 0.81 of the time), the settling
-       deck's quiet tail (clock A stopped, 50 ns steps).
-     - CI time in the README. Open: signoff/pending ci-time.
+     - KLU and device bypass in the whole-modulator and settling decks, one instance a settling
+       case in place of a real and a held pair (0.42 of the time), the decks' tolerances kept:
+       looser charge or truncation tolerances, and gear, gave comparator decisions against the
+       sign of y2 (design notes 33, 34). CI runs one ngspice a core that it may use.
+     - CI time on two and eight cores in the README. The per-run aims (4 and 3 CPU-min) are not
+       met: signoff/pending ci-time.
    * - R18
      - "Any two terminals" cannot be met by a bootstrapped gate.
      - high

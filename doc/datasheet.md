@@ -115,25 +115,38 @@ are judged by boot_stress (below).
 ### Crossings of the ranges (run once, outside CI)
 
 `signoff sim signoff/crossings/ansa_crossings.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen
---corner ss_cold_hi,ff_hot_lo,ff_cold_hi,ss_cold_lorc,ff_hot_hirc` (2026-12-23, ota1 and the
-int1 cells extracted, the rest schematic). The corners are ss at -40 C and 1.98 V, ff at 85 C and
-1.62 V, ff at -40 C and 1.98 V, and the passives against the transistors (ss transistors with low
-resistance and capacitance at -40 C and 1.62 V, ff with high at 85 C and 1.98 V).
+boot_stress int1_settle mod_dc --corner ss_cold_hi,ff_hot_lo,ff_cold_hi,ss_cold_lorc,ff_hot_hirc`
+(`make crossings`, 2026-12-23, the benches of commit f427afd, ota1 and the int1 cells extracted, the
+rest schematic). The corners are ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, ff at -40 C and
+1.98 V, and the passives against the transistors (ss transistors with low resistance and
+capacitance at -40 C and 1.62 V, ff with high at 85 C and 1.98 V).
 
 | figure | ss -40 C 1.98 V | ff 85 C 1.62 V | ff -40 C 1.98 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|
 | ota1 DC gain (dB) / phase margin (deg) | 80.9 / 79.0 | 74.8 / 78.8 | 80.1 / 77.0 | 78.8 / 76.7 | 76.3 / 80.5 |
 | ota1 CM margin (deg) | 90.5 | 92.0 | 90.5 | 94.9 | 90.3 |
-| ota2 DC gain (dB) / phase margin (deg) | 81.3 / 76.1 | 77.6 / 74.1 | 80.5 / 72.6 | 79.2 / 70.4 | 80.1 / 78.3 |
+| ota2 DC gain (dB) / phase margin (deg) | 81.2 / 75.8 | 77.4 / 73.8 | 80.4 / 72.3 | 79.1 / 69.9 | 80.1 / 78.1 |
+| ota2 CM margin (deg) | 80.7 | 82.4 | 80.6 | 84.2 | 80.8 |
 | bias cell with IBIAS (uA) | 1.24 | 1.23 | 1.25 | 1.18 | 1.25 |
 | bootstrapped TG Ron max (kohm) | 1.77 | 3.69 | 1.62 | 3.82 | 2.25 |
-| comparator: decides 1 mV in (ns), errors | 0.68, 0 | 0.68, 0 | 0.42, 0 | 1.47, 0 | 0.47, 0 |
-| clock d / g (ns), 2d + g (ns) | 6.9 / 7.6, 22.7 | 10.1 / 10.6, 32.0 | 5.5 / 5.6, 17.2 | 12.3 / 12.9, 38.2 | 6.9 / 7.3, 22.4 |
-| charge transfer, P2D rise to P2 fall (us) | 1.929 | 1.920 | 1.935 | 1.912 | 1.930 |
+| comparator on ota2: decides 1 mV in (ns), errors in 20 | 0.79, 0 | 0.84, 0 | 0.48, 0 | 1.87, 0 | 0.55, 0 |
+| clock d / g (ns), 2d + g (ns) | 6.4 / 7.8, 21.8 | 9.7 / 10.8, 31.3 | 5.2 / 5.7, 16.5 | 11.2 / 13.1, 37.3 | 6.5 / 7.4, 21.9 |
+| charge transfer, P2D rise to P2 fall (us) | 1.931 | 1.922 | 1.936 | 1.915 | 1.931 |
+| int1 settling to 0.1 %, fs / mid / wst (us) | 1.09 / 0.78 / 1.01 | 0.98 / 0.75 / 0.92 | 0.87 / 0.63 / 0.80 | 0.94 / 0.70 / 0.88 | 1.19 / 0.89 / 1.11 |
+| lowest int1 node in the P2D jump (V) | 0.23 | 0.29 | 0.23 | 0.10 | 0.32 |
+| mod_dc at +0.3 FS: mean error / DC error (FS) | 0.0031 / 2.0e-4 | 0.0047 / 2.6e-4 | 0.0031 / 1.1e-4 | 0.0047 / 3.0e-5 | 0.0047 / 3.3e-4 |
+| mod_dc: supply current with IBIAS (uA) | 7.57 | 7.68 | 7.62 | 7.18 | 8.11 |
+| mod_dc: y1 / y2 peaks (V) | 0.59 / 0.29 | 0.55 / 0.29 | 0.54 / 0.32 | 0.55 / 0.29 | 0.60 / 0.30 |
+| highest V across any bootstrap device (V) | 2.14 | 1.72 | 2.14 | 1.83 | 2.22 |
 
-Every block works at every crossing. The clock's d and g keep 0.5 ns over their 5 ns floor at ff,
--40 C and 1.98 V, its fastest case. The whole modulator, the settling bench and the bootstrap
-stress bench are not run at the crossings yet (`make crossings` holds them; signoff/pending).
+Every block and the whole modulator work at every crossing, and each figure that a row judges at
+the four corners would meet that row there, except the bootstrap stress: it is over 1.98 V at the
+three crossings with a 1.98 V supply, as at the corners (signoff/pending, boot_stress). The
+comparator figures come from the bench of design note 35, run again at the five crossings after
+the first run of this table had left y2 1.5 mV off at ff, 85 C, 1.98 V with high RC
+(`signoff sim signoff/crossings/ansa_crossings.toml comp --corner tt,ss_cold_hi,ff_hot_lo,ff_cold_hi,ss_cold_lorc,ff_hot_hirc`).
+The clock's d keeps 0.2 ns over its 5 ns floor at ff, -40 C and 1.98 V, its fastest case, now that
+each phase carries the gates it drives.
 
 ## The drawn first integrator
 

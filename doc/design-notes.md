@@ -147,3 +147,52 @@ otherwise; "extracted" means ota1, int1_sw and int1_cap from their layouts.
    crossings, schematic) gave offsets from -4.1 to +2.3 mV, 3 sigma about the mean 5.0 mV against
    the 3 mV of architecture section 5. The DC error rows (0.02 FS, 16 mV) keep a wide margin; the
    budget item stays on signoff/pending until the mismatch is traced (pair, sources or sinks).
+33. **Solver options and CI time (R17, R20).** Each change was run side by side with the deck
+   before it, mod_dc at ss_cold with the extracted cells, four to six runs at once on the 8-core
+   machine (2026-12-23, worktrees under /tmp, not kept); decisions were checked against the sign
+   of y2 20 ns before each CLK rise over cycles 32 to 288. The deck before took 9.5 CPU-min with
+   no decision against y2 (tt: 9.0 CPU-min, one at 2.4 mV).
+   - chgtol 1e-13: 0.69 of the time, 7 decisions against y2 at up to 19 mV; chgtol 3e-13: 0.57,
+     19 at up to 68 mV; trtol 2: 0.83, 5 at up to 15 mV; trtol 2 with chgtol 1e-13: 0.61, 7 at
+     up to 19 mV. Rejected: the StrongARM's regeneration is what these tolerances coarsen.
+   - gear at the default trtol: 0.62, but 18 decisions against y2 at up to 110 mV at tt and a
+     supply current of 7.97 against 7.53 uA. Rejected.
+   - A maximum step of tclk/8: 0.97; itl4 = 30: no change (no step is rejected for Newton);
+     10 ns edges on the host clock's source: no change.
+   - Device bypass (bypass = 1): 0.83 at ss_cold and 0.78 at tt, no decision against y2 at
+     ss_cold and three at up to 3.5 mV at tt; mean_error the same at ss_cold and one bit in 256
+     apart at tt; dc_error_fs 4.3e-5 to 1.8e-4 (ss_cold) and 8.8e-5 to 2.6e-4 (tt), against a
+     row of 0.02; supply current within 0.01 uA. In int1_settle: 0.81, the three settling times
+     within 1 ns and the steps equal. Kept in both decks.
+   - In startup and boot_stress, bypass with KLU moved the figures (cm_error 8.7 to 12.1 mV,
+     boot_stress_v 1.855 to 1.913 V at ss_cold), so those decks keep their options.
+   A whole-modulator run stays at about 7 to 8 CPU-min and a settling run at about 3.3, over the
+   aims of 4 and 3 (signoff/pending, ci-time).
+34. **int1_settle with one instance a case.** The first deck ran each case twice, at the real
+   clock and with the clock held in the step cycle's P2, and took the final value from the held
+   copy. One instance now does both: its clock is gated off in the step cycle's P2, so up to the
+   host clock's next rise its P2 is the real one, and the held P2 after it gives the final value.
+   Side by side at ss_cold, extracted: 4.5 against 10.6 CPU-min (0.42), full-scale 1.167 against
+   1.167 us, worst state 1.080 against 1.087 us, mid-rail 0.869 against 0.939 us (its start
+   differed by 0.14 mV after the twelve hold cycles, and its last band crossing lies on a shallow
+   tail), jump_lowest_v 0.110 against 0.110 V. With 8 hold cycles in place of 12 the full-scale
+   case took 1.85 us and the mid-rail case ended outside its band, as in note 27, so the hold
+   stays at 12 cycles.
+35. **The comparator bench on ota2's held output (R15).** comp now decides on a real int2 clocked
+   by the clock generator, with its references at VCM and y1 stepping so that y2 alternates.
+   - With dacdrv driving int2's DAC lines, XC's 1 mV walked away after a few cycles at tt and its
+     bits stopped alternating: the reference switches inject a charge that depends on the bit even
+     on references at VCM (a bootstrapped gate on VREFP's side, a plain nfet on VREFN's). Fix: DP
+     and DN held on, so each Cd2 bottom plate sits on both reference pins; dacdrv stays on Q and QB
+     as their load.
+   - The operating point left ota2's outputs at 0.33 V (its switched-capacitor CMFB holds no
+     defined charge at DC), and the first decisions took up to 178 ns while the common mode came
+     up. DC paths through 1e9 H, from each output to its summing node and from the CMFB's settled
+     value to CTRL, as in ota2_ac, fixed that, but over the run some corners stopped at t = 0
+     (timestep too small) and others started y2 up to 1.5 mV off, so that 5 of XC's 10 decisions
+     at ff, 85 C, 1.98 V with high RC followed the offset and not the input. A first version of
+     those paths also went to the other summing node, which is positive feedback. Fix: the same
+     paths through switches that open at 10 ns. y2 before the first decision is then -1.000 mV
+     within 0.5 uV at every corner and crossing.
+   Now: t_decide_ns 0.80 (tt) to 1.87 ns (ss, low RC), no errors (crossings and corners,
+   2026-12-23).
