@@ -81,7 +81,7 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - high
      - Host pin capacitance 2 pF; Cs1's bottom plates reset to VCM before P1D; bootstrap cap
        4 x 4 um. The input switch's gate-drain fell to 1.67 V, but other bootstrap devices
-       still reach about 2.2 V (design note 25).
+       still reach up to 2.31 V (design note 25).
      - boot_stress, rows boot_stress and boot_stress_cold_high. Open: on signoff/pending with the
        measured figure.
    * - R13

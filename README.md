@@ -33,35 +33,35 @@ v = sign(y2); NTF = (1 - z^-1)^2. Full scale is VREFP - VREFN = 0.8 V differenti
 
 ## Results
 
-From the CI run of commit 44512e9 on a clean clone (`bash .ci/run` with an empty HOME,
-2026-12-23, 8 cores, 2364 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
+From the CI run of commit e6ad989 on a clean clone (`bash .ci/run` with an empty HOME,
+2026-12-23, 8 cores, 1446 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
 15 of 24 spec items met, every failing item on `signoff/pending`, the planted CMFB fault caught.
 `signoff run signoff/int1.toml` ended SIGNOFF PASS: DRC, LVS and extraction of ota1, int1_sw and
 int1_cap, both rows met at every corner on the extracted cells, the planted layout fault caught.
-Only SIGNOFF PASS is signed off.
+Only SIGNOFF PASS is signed off. The CI run of commit f427afd on two cores gave the same figures
+in every row (its benches differ from e6ad989's only in comp, which no row runs).
 
 ota1, int1_sw and int1_cap are simulated from their extracted layouts in both configurations
 (signoff's notes list every other cell as simulated from its SPICE netlist). So the ota1 rows,
 int1_settling and every whole-modulator row below include the extracted first integrator; the
-other blocks are schematic. signoff's own wording "met on the schematic" in the models
-configuration covers both.
+other blocks are schematic.
 
 Whole modulator (`signoff/ansa.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met on the schematic |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met on the schematic |
-| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.2593 | us | ss_hot | 0.9567 | 1.2593 | met on the schematic |
-| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.541 | deg | ff_hot | 74.541 | 77.142 | met on the schematic |
-| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.549 | deg | ff_hot | 90.549 | 94.096 | met on the schematic |
-| Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.866 | deg | ff_hot | 81.866 | 83.827 | met on the schematic |
-| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.724 | mV | ff_hot | 6.0971 | 23.724 | met on the schematic |
-| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | 0 | met on the schematic |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | ff_hot | 0.003125 | 0.0046875 | met on the schematic |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.010937 | FS | tt sample 5 | 0.003125 | 0.010937 | met on the schematic |
-| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.529 | uA | tt | 7.529 | 7.529 | met on the schematic |
-| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.529 | uA | tt | 7.529 | 7.529 | met on the schematic (stretch) |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.3052 | dB | ff_hot | 76.305 | 79.837 | met |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.5728 | deg | ff_hot | 78.573 | 81.097 | met |
+| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.25654 | us | ss_hot | 0.95553 | 1.2565 | met |
+| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.2276 | deg | ff_hot | 74.228 | 76.911 | met |
+| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.5485 | deg | ff_hot | 90.549 | 94.096 | met |
+| Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.4928 | deg | ff_hot | 81.493 | 83.617 | met |
+| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.7195 | mV | ff_hot | 6.0974 | 23.72 | met |
+| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | 0 | met |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | ff_hot | 0.003125 | 0.0046875 | met |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.0109375 | FS | tt sample 10 | 0.003125 | 0.010937 | met |
+| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.53319 | uA | tt | 7.53319 | 7.53319 | met |
+| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.53319 | uA | tt | 7.53319 | 7.53319 | met (stretch) |
 | SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 |  | dB |  |  |  | not measured |
 | Stretch: SNDR of 84 dB from the model | at least 84 |  | dB |  |  |  | not measured (stretch) |
 | The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 |  | % |  |  |  | not measured |
@@ -70,19 +70,19 @@ Whole modulator (`signoff/ansa.toml`):
 | Decimator through the kit's stock OpenROAD flow: routing violations | at most 0 |  | count |  |  |  | not measured |
 | Decimator setup slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Decimator hold slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.003125 | FS | ss_cold uicm=-0.1 | 0.003125 | 0.003125 | met on the schematic |
-| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.4399 | us | ss_cold uicm=0.1 | 1.1321 | 1.4399 | met on the schematic |
-| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.3058 | V | ff_hot | 1.7574 | 2.3058 | missed on the schematic |
-| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1452 | V | ss_cold vdd=1.98 | 2.1452 | 2.1452 | missed on the schematic |
-| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.00016009 | FS | ff_hot | 2.2291e-05 | 0.00016009 | met on the schematic |
-| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.0038935 | FS | tt sample 1 | 8.3391e-05 | 0.0038935 | met on the schematic |
+| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.003125 | FS | ss_cold uicm=-0.1 | 0.003125 | 0.003125 | met |
+| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.43626 | us | ss_cold uicm=0.1 | 1.1318 | 1.4363 | met |
+| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.30686 | V | ff_hot | 1.7963 | 2.3069 | missed |
+| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1588 | V | ss_cold vdd=1.98 | 2.1588 | 2.1588 | missed |
+| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.000309948 | FS | ff_hot | 3.4973e-05 | 0.00030995 | met |
+| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.00373331 | FS | tt sample 4 | 0.00058855 | 0.0037333 | met |
 
 Drawn first integrator, extracted (`signoff/int1.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.3052 | dB | ff_hot | 76.305 | 79.837 | met |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.5728 | deg | ff_hot | 78.573 | 81.097 | met |
 
 ## Commands
 
@@ -106,10 +106,12 @@ scipy, matplotlib and pytest.
 CI is `.ci/run`: it installs the Python packages, runs `make test`, builds the layout, prints
 `signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and `signoff/int1.toml`.
 
-CI's wall time: 2364 s (39.4 min) on this 8-core machine (commit 44512e9, 2026-12-23), with
-271 CPU-min in all; that is over the 30 min aimed at. CI was not timed on two cores in this round:
-at 271 CPU-min it would need well over 2 hours there, over CI's 120 min (signoff/pending, ci-time).
-Most of the time goes to the 18 whole-modulator runs of mod_dc and the 8 settling runs.
+CI's wall time on clean clones with an empty HOME (2026-12-23): 1446 s (24.1 min) on this 8-core
+machine (commit e6ad989), and 5580 s (93.0 min) on two of its cores (`taskset -c 0,1 bash .ci/run`,
+commit f427afd; `make crossings` ran on the other six cores during its first 16 min). signoff runs
+one ngspice a core (`-j $(nproc)`). Most of the time goes to the 19 whole-modulator runs (about
+6.5 CPU-min each on two cores) and the 8 settling runs (about 3.5); the per-run aims of 4 and 3
+CPU-min are not met yet (signoff/pending, ci-time).
 
 ## Layout of the repository
 
@@ -118,7 +120,8 @@ Most of the time goes to the 18 whole-modulator runs of mod_dc and the 8 settlin
 - `layout/`: `draw_int1.py` draws ota1, int1_sw and int1_cap with klayout.db, all three in one script;
   `plot_cells.py` makes their pictures.
 - `benches/`: plain ngspice decks, one for each row (ota1_ac, ota2_ac, int1_settle, mod_tt,
-  mod_dc, startup, boot_stress) and design benches (bias_op, ron_sw, comp, clkgen);
+  mod_dc, startup, boot_stress) and design benches (bias_op, ron_sw, comp, clkgen), which CI does
+  not run;
   `host.spice` is what the host gives the IP in every bench, `int_pair.spice` both integrators
   with their clocks for the settling bench.
 - `measure/`: the bitstream measurements (post step of mod_tt and mod_dc) and the main job's plot.

@@ -29,35 +29,35 @@ dc_mean_input_cm and int1_settling_input_cm. A single-ended source (INN at VCM) 
 
 ## Results
 
-From the CI run of commit 44512e9 on a clean clone (`bash .ci/run` with an empty HOME,
-2026-12-23, 8 cores, 2364 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
+From the CI run of commit e6ad989 on a clean clone (`bash .ci/run` with an empty HOME,
+2026-12-23, 8 cores, 1446 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
 15 of 24 spec items met, every failing item on `signoff/pending`, the planted CMFB fault caught.
 `signoff run signoff/int1.toml` ended SIGNOFF PASS: DRC, LVS and extraction of ota1, int1_sw and
 int1_cap, both rows met at every corner on the extracted cells, the planted layout fault caught.
-Only SIGNOFF PASS is signed off.
+Only SIGNOFF PASS is signed off. The CI run of commit f427afd on two cores gave the same figures
+in every row (its benches differ from e6ad989's only in comp, which no row runs).
 
 ota1, int1_sw and int1_cap are simulated from their extracted layouts in both configurations
 (signoff's notes list every other cell as simulated from its SPICE netlist). So the ota1 rows,
 int1_settling and every whole-modulator row below include the extracted first integrator; the
-other blocks are schematic. signoff's own wording "met on the schematic" in the models
-configuration covers both.
+other blocks are schematic.
 
 Whole modulator (`signoff/ansa.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met on the schematic |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met on the schematic |
-| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.2593 | us | ss_hot | 0.9567 | 1.2593 | met on the schematic |
-| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.541 | deg | ff_hot | 74.541 | 77.142 | met on the schematic |
-| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.549 | deg | ff_hot | 90.549 | 94.096 | met on the schematic |
-| Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.866 | deg | ff_hot | 81.866 | 83.827 | met on the schematic |
-| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.724 | mV | ff_hot | 6.0971 | 23.724 | met on the schematic |
-| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | 0 | met on the schematic |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | ff_hot | 0.003125 | 0.0046875 | met on the schematic |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.010937 | FS | tt sample 5 | 0.003125 | 0.010937 | met on the schematic |
-| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.529 | uA | tt | 7.529 | 7.529 | met on the schematic |
-| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.529 | uA | tt | 7.529 | 7.529 | met on the schematic (stretch) |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.3052 | dB | ff_hot | 76.305 | 79.837 | met |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.5728 | deg | ff_hot | 78.573 | 81.097 | met |
+| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.25654 | us | ss_hot | 0.95553 | 1.2565 | met |
+| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.2276 | deg | ff_hot | 74.228 | 76.911 | met |
+| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.5485 | deg | ff_hot | 90.549 | 94.096 | met |
+| Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.4928 | deg | ff_hot | 81.493 | 83.617 | met |
+| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.7195 | mV | ff_hot | 6.0974 | 23.72 | met |
+| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | 0 | met |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | ff_hot | 0.003125 | 0.0046875 | met |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.0109375 | FS | tt sample 10 | 0.003125 | 0.010937 | met |
+| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.53319 | uA | tt | 7.53319 | 7.53319 | met |
+| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.53319 | uA | tt | 7.53319 | 7.53319 | met (stretch) |
 | SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 |  | dB |  |  |  | not measured |
 | Stretch: SNDR of 84 dB from the model | at least 84 |  | dB |  |  |  | not measured (stretch) |
 | The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 |  | % |  |  |  | not measured |
@@ -66,12 +66,12 @@ Whole modulator (`signoff/ansa.toml`):
 | Decimator through the kit's stock OpenROAD flow: routing violations | at most 0 |  | count |  |  |  | not measured |
 | Decimator setup slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Decimator hold slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.003125 | FS | ss_cold uicm=-0.1 | 0.003125 | 0.003125 | met on the schematic |
-| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.4399 | us | ss_cold uicm=0.1 | 1.1321 | 1.4399 | met on the schematic |
-| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.3058 | V | ff_hot | 1.7574 | 2.3058 | missed on the schematic |
-| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1452 | V | ss_cold vdd=1.98 | 2.1452 | 2.1452 | missed on the schematic |
-| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.00016009 | FS | ff_hot | 2.2291e-05 | 0.00016009 | met on the schematic |
-| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.0038935 | FS | tt sample 1 | 8.3391e-05 | 0.0038935 | met on the schematic |
+| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.003125 | FS | ss_cold uicm=-0.1 | 0.003125 | 0.003125 | met |
+| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.43626 | us | ss_cold uicm=0.1 | 1.1318 | 1.4363 | met |
+| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.30686 | V | ff_hot | 1.7963 | 2.3069 | missed |
+| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1588 | V | ss_cold vdd=1.98 | 2.1588 | 2.1588 | missed |
+| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.000309948 | FS | ff_hot | 3.4973e-05 | 0.00030995 | met |
+| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.00373331 | FS | tt sample 4 | 0.00058855 | 0.0037333 | met |
 
 Drawn first integrator, extracted (`signoff/int1.toml`):
 
@@ -80,36 +80,35 @@ Drawn first integrator, extracted (`signoff/int1.toml`):
 | First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met |
 | First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met |
 
-## Block figures (design benches, `signoff sim signoff/ansa.toml BENCH --corner C`, schematic)
+## Block figures (design benches, `signoff sim signoff/ansa.toml BENCH --corner C`)
 
-These are the first cut's runs on the schematic (2026-12-23), kept for the blocks that this round
-did not change; the ota1 and settling figures of the drawn integrator are in the tables above.
-
-Run: `signoff sim signoff/ansa.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/signoff/small` (2026-12-23; the OTA figures are the same in the CI run above).
+Run: `signoff sim signoff/ansa.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen --corner
+tt,ss_cold,ss_hot,ff_hot -j 8 --out build/signoff/small` (2026-12-23, the benches of commit
+e6ad989, ota1 and the int1 cells extracted, the rest schematic; the OTA figures are the same in the
+CI run above).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| ota1 DC gain (dB) | 80.0 | 78.9 | 77.4 | 80.1 |
-| ota1 phase margin, worse phase (deg) | 77.2 | 80.4 | 81.4 | 75.4 |
-| ota1 CM loop phase margin (deg) | 91.5 | 95.5 | 94.7 | 90.7 |
-| ota1 unity-gain, p2 loop (MHz) | 4.23 | 4.34 | 3.18 | 4.21 |
-| ota1 supply current (uA) | 4.90 | 4.72 | 4.85 | 4.99 |
-| ota2 DC gain (dB) | 80.1 | 79.2 | 77.5 | 80.1 |
-| ota2 phase margin, worse phase (deg) | 75.4 | 75.0 | 77.1 | 74.5 |
-| ota2 CM loop phase margin (deg) | 82.0 | 83.7 | 83.8 | 81.9 |
-| ota2 supply current (uA) | 0.98 | 0.94 | 0.97 | 1.00 |
+| ota1 DC gain (dB) | 79.8 | 78.8 | 77.2 | 76.3 |
+| ota1 phase margin, worse phase (deg) | 79.1 | 79.4 | 81.1 | 78.6 |
+| ota1 CM loop phase margin (deg) | 91.0 | 94.1 | 93.9 | 90.5 |
+| ota1 unity-gain, p2 loop (MHz) | 2.81 | 2.98 | 2.19 | 2.70 |
+| ota1 supply current (uA) | 4.90 | 4.72 | 4.85 | 5.01 |
+| ota2 DC gain (dB) | 80.0 | 79.1 | 77.3 | 80.1 |
+| ota2 phase margin, worse phase (deg) | 75.1 | 74.8 | 76.9 | 74.2 |
+| ota2 CM loop phase margin (deg) | 81.6 | 83.2 | 83.6 | 81.5 |
+| ota2 supply current (uA) | 0.98 | 0.94 | 0.97 | 1.01 |
 | bias cell with IBIAS (uA) | 1.24 | 1.18 | 1.21 | 1.25 |
-| bootstrapped TG Ron, 0.3 to 1.3 V, max (kohm) | 1.77 | 1.71 | 2.69 | 1.82 |
-| VREFN switch Ron, max (kohm) | 1.61 | 2.78 | 3.52 | 1.32 |
+| bootstrapped TG Ron, 0.3 to 1.3 V, max (kohm) | 2.55 | 2.84 | 4.03 | 2.55 |
+| VREFP / VREFN switch Ron, max (kohm) | 1.37 / 0.12 | 0.82 / 0.42 | 0.70 / 0.48 | 0.29 / 0.06 |
 | VCM and summing-node switch Ron at VCM (kohm) | 0.97 | 2.03 | 1.94 | 0.76 |
-| highest V across any bootstrap device (V) | 1.96 | 2.01 | 2.02 | 2.11 |
-| clock delay d / gap g (ns) | 8.8 / 9.2 | 12.3 / 12.9 | 14.1 / 14.8 | 6.9 / 7.3 |
-| charge transfer, P2D rise to P2 fall (us) | 1.924 | 1.912 | 1.907 | 1.930 |
-| clock generator + DAC driver current (uA) | 0.58 | 0.51 | 0.52 | 0.91 |
-| comparator: decides 1 mV in (ns) / current (uA) | 0.69 / 0.025 | 1.47 / 0.021 | 1.18 / 0.024 | 0.47 / 0.136 |
+| clock delay d / gap g (ns) | 8.3 / 9.4 | 11.2 / 13.1 | 13.3 / 15.0 | 6.5 / 7.4 |
+| charge transfer, P2D rise to P2 fall (us) | 1.926 | 1.915 | 1.910 | 1.931 |
+| clock generator / DAC driver current (uA) | 0.26 / 0.10 | 0.22 / 0.09 | 0.24 / 0.09 | 0.48 / 0.20 |
+| comparator on ota2: decides 1 mV in (ns) / current (uA) | 0.80 / 0.025 | 1.85 / 0.021 | 1.41 / 0.023 | 0.55 / 0.136 |
 
 The Ron limit (architecture section 3) is 50 kohm with 1 pF wherever a switch passes a signal;
-every switch type is under 4 kohm at every corner over 0.3 to 1.3 V. The bootstrap devices
+every switch type is at most 4.03 kohm at every corner over 0.3 to 1.3 V. The bootstrap devices
 are judged by boot_stress (below).
 
 ### Crossings of the ranges (run once, outside CI)
@@ -179,16 +178,17 @@ differential, from a difference-equation run, design note 31). The row takes the
 three. In the same runs int2, the load, reaches 1 % of its step but not 0.1 % within P2 at the
 slow corners; its error is shaped by the loop and is judged by the model (later work).
 
-Settling times (us) from the CI run of 44512e9, extracted first integrator:
+Settling times (us) from the CI run of e6ad989, extracted first integrator:
 
 | corner | full-scale | mid-rail | worst reachable | int2 to 1 % | lowest int1 node (V) |
 |---|---|---|---|---|---|
-| tt | 1.04 | 0.82 | 0.96 | 0.94 | 0.30 |
-| ss_cold | 1.17 | 0.94 | 1.09 | 1.44 | 0.11 |
-| ss_hot | 1.26 | 1.01 | 1.18 | 1.77 | 0.21 |
-| ff_hot | 0.96 | 0.75 | 0.90 | 0.93 | 0.34 |
+| tt | 1.04 | 0.76 | 0.96 | 0.94 | 0.29 |
+| ss_cold | 1.17 | 0.87 | 1.08 | 1.44 | 0.11 |
+| ss_hot | 1.26 | 0.96 | 1.17 | 1.77 | 0.21 |
+| ff_hot | 0.96 | 0.71 | 0.89 | 0.92 | 0.32 |
 
-With the input common mode at VCM + 0.1 V the slowest case took 1.44 us (ss_cold).
+With the input common mode at VCM + 0.1 V the slowest case took 1.44 us (ss_cold). The mid-rail
+case reads about 70 ns less than with the first deck (one instance a case, design note 34).
 
 ## Bootstrap stress
 
@@ -199,18 +199,19 @@ switch's gate stays within 1.67 V of the far plate, since Cs1's bottom plates ar
 before P1D. Other devices still exceed 1.98 V at 1.98 V of supply (design note 25): the rows
 boot_stress and boot_stress_cold_high stand on signoff/pending with their figures.
 
-From the CI run of 44512e9 (extracted int1_sw, schematic int2_sw):
+From the CI run of e6ad989 (extracted int1_sw, schematic int2_sw):
 
 | corner | highest device voltage (V) | where | junction forward (V) |
 |---|---|---|---|
-| tt | 1.93 | VREFP bootstrap of int1, MT1 gate-source | 0.55 |
-| ss_cold | 1.97 | y1 bootstrap of int2, MG2 drain-source | 0.43 |
-| ss_hot | 1.76 | VREFP bootstrap of int2, MNP drain-source | 0.46 |
-| ff_hot | 2.31 | y1 bootstrap of int2, main switch gate-source | 0.68 |
-| ss_cold at 1.98 V | 2.15 | VREFP bootstrap of int2, MNP drain-source | 0.56 |
+| tt | 1.93 | VREFN-side reference bootstrap of int1, MT1 gate-source | 0.56 |
+| ss_cold | 1.88 | y1 bootstrap of int2, MG2 drain-source | 0.43 |
+| ss_hot | 1.80 | y1 bootstrap of int2, main switch gate-drain and MB2 | 0.46 |
+| ff_hot | 2.31 | y1 bootstrap of int2, main switch gate-source | 0.69 |
+| ss_cold at 1.98 V | 2.16 | VREFN-side reference bootstrap of int1, MT1 gate-source | 0.56 |
 
-The junction figure is the largest forward bias of any bootstrap device's junction; the 0.68 V at
-ff_hot is the drain of MT1 (at VDD) against its CT well while CT falls at turn-off.
+The junction figure is the largest forward bias of any bootstrap device's junction; the 0.69 V at
+ff_hot is the drain of MT1 in int1's VREFP bootstrap (at VDD) against its CT well while CT falls at
+turn-off.
 
 ## Offset
 
@@ -244,9 +245,9 @@ DC error of the whole modulator, printed by mod_dc, holds it (table above).
 
 ## Supply current
 
-Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of 44512e9, extracted first integrator; mean error 0 FS at -0.5 FS). Budget by block
-(design benches above, tt): ota1 4.90, ota2 0.98, bias 1.24 (with IBIAS), clock generator and
-DAC driver 0.58, comparator 0.03, bootstraps 0.02; the rest is the switches' gate charge.
+Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of e6ad989, extracted
+first integrator; mean error 0 FS at -0.5 FS). Budget by block (design benches above, tt): ota1
+4.90, ota2 0.98, bias 1.24 (with IBIAS), clock generator 0.26 and DAC driver 0.10, comparator 0.03, bootstraps 0.02; the rest is the switches' gate charge.
 
 ## Main curve
 
