@@ -11,9 +11,7 @@
 .include host.spice
 .include ../cells/bias.spice
 .include ../cells/clockgen.spice
-.include ../cells/ota2.spice
-.include ../cells/int2_sw.spice
-.include ../cells/int2_cap.spice
+.include int2_open.spice
 .include ../cells/comparator.spice
 .include ../cells/dacdrv.spice
 .param vsmall=1m vlarge=0.2
@@ -38,26 +36,14 @@ VYG yg yl pwl(0 {vlarge} {3*tclk/4+100n} {vlarge} {3*tclk/4+101n} 0)
 EYLP Y1LP VCM yg 0 1
 EYLN Y1LN VCM yg 0 -1
 
-* int2 as in cells/int2.spice, with CTRL and the summing nodes brought out. Until INIT falls at
+* int2 with CTRL and the summing nodes reachable (benches/int2_open.spice). Until INIT falls at
 * 10 ns, each summing node takes its DC from its own output (as Ci2 closes it) and CTRL the value
 * that the switched-capacitor CMFB settles to, so the operating point starts ota2 at its common
 * mode with y2 = 0. Held through 1e9 H for the whole run instead, some corners stopped at t = 0
 * (timestep too small) and others started y2 up to 1.5 mV off.
 .subckt int2_held VDD Y1P Y1N VCM Y2P Y2N VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB INIT
-XSW VDD 0 Y1P Y1N VCM VCM VCM C2PB C2NB D2PB D2NB C2PT C2NT X2P X2N
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB VDD 0 VDD 0 int2_sw
-XCAP C2PT C2PB D2PB C2NT C2NB D2NB X2P Y2P X2N Y2N int2_cap
-XOTA VDD 0 X2N X2P Y2P Y2N VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CTRL CTRL ota2
-CWBP C2PB 0 3f
-CWBN C2NB 0 3f
-CWDP D2PB 0 3f
-CWDN D2NB 0 3f
-CWTP C2PT 0 3f
-CWTN C2NT 0 3f
-CWXP X2P 0 2f
-CWXN X2N 0 2f
-CWYP Y2P 0 6f
-CWYN Y2N 0 6f
+XI2 VDD Y1P Y1N VCM VCM VCM Y2P Y2N X2P X2N X2N X2P CTRL CTRL VBN VBNC VBP VBPC
++ P1 P1B P1D P1DB P2 P2B P2D P2DB VDD 0 VDD 0 int2_open
 SDP Y2P X2P INIT 0 swinit
 SDN Y2N X2N INIT 0 swinit
 BCD CD 0 V = min(max(v(VBN) + (v(Y2P) + v(Y2N))/2 - v(VCM), 0.3), 1.2)
@@ -85,8 +71,8 @@ CDOUTL DOUTL 0 50f
 CQL QL 0 5f
 CQBL QBL 0 5f
 
-* Known start: both latches hold Q = 1, so the first decision (Q = 0) is a transition.
-.ic v(Q)={vdd} v(QB)=0 v(QL)={vdd} v(QBL)=0 v(XC.OA)={vdd} v(XC.OB)={vdd} v(XL.OA)={vdd} v(XL.OB)={vdd}
+* Start both latches at Q = 1; decision 0, on y2 = 0, is not measured.
+.ic v(Q)={vdd} v(QB)=0 v(QL)={vdd} v(QBL)=0
 
 * Tight tolerances: at the default reltol (1e-3, about 1.8 mV on a node at VDD) the truncation
 * error on the latch's internal nodes exceeds the 1 mV input, and decisions came out wrong or

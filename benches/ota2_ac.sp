@@ -6,9 +6,7 @@ ota2_ac: ota2 loop gains in its real switched-capacitor loads, both phases, and 
 .param vstart=1 tramp=1n
 .include host.spice
 .include ../cells/bias.spice
-.include ../cells/ota2.spice
-.include ../cells/int2_sw.spice
-.include ../cells/int2_cap.spice
+.include int2_open.spice
 .include ../cells/comparator.spice
 * held y2, differential
 .param vy2=0.1
@@ -22,26 +20,13 @@ XBIAS VDD 0 IBIAS VBN VBNC VBP VBPC bias
 VH HI 0 {vdd}
 .subckt ac_copy VDD VDDC VREFN VCM VBN VBNC VBP VBPC GP GN XP XN OP ON CG CF Q QB
 + P1 P1B P1D P1DB P2 P2B P2D P2DB
-XOTA VDD 0 GP GN OP ON VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CG CF ota2
 * int1's outputs held at VCM, where ota1 keeps them. A bootstrap holds no gate charge in a static
 * deck: both DP and DN are up and the VREFP pin takes VREFN, so each Cd2 bottom plate in p2 sits
 * on VREFN through its plain nfet.
-XSW VDD 0 VCM VCM VREFN VREFN VCM C2PB C2NB D2PB D2NB C2PT C2NT XP XN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB P2D P2DB P2D P2DB int2_sw
-XCAP C2PT C2PB D2PB C2NT C2NB D2NB XP OP XN ON int2_cap
+XI2 VDD VCM VCM VREFN VREFN VCM OP ON XP XN GP GN CG CF VBN VBNC VBP VBPC
++ P1 P1B P1D P1DB P2 P2B P2D P2DB P2D P2DB P2D P2DB int2_open
 XCMP VDDC 0 OP ON P1 Q QB DOUT comparator
 CDOUT DOUT 0 50f
-* wire loads as in int2 and ansa_mod
-CWBP C2PB 0 3f
-CWBN C2NB 0 3f
-CWDP D2PB 0 3f
-CWDN D2NB 0 3f
-CWTP C2PT 0 3f
-CWTN C2NT 0 3f
-CWXP XP 0 2f
-CWXN XN 0 2f
-CWYP OP 0 6f
-CWYN ON 0 6f
 CWQ Q 0 3f
 CWQB QB 0 3f
 .ends ac_copy

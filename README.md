@@ -123,7 +123,8 @@ CPU-min are not met yet (signoff/pending, ci-time).
   mod_dc, startup, boot_stress) and design benches (bias_op, ron_sw, comp, clkgen), which CI does
   not run;
   `host.spice` is what the host gives the IP in every bench, `int_pair.spice` both integrators
-  with their clocks for the settling bench.
+  with their clocks for the settling bench, `int2_open.spice` int2 with its loops brought out for
+  ota2_ac and comp.
 - `measure/`: the bitstream measurements (post step of mod_tt and mod_dc) and the main job's plot.
 - `signoff/`: the two configurations, the locked limits' copies and the pending list;
   `signoff/crossings/` the configuration for the crossings (not run by CI).
