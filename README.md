@@ -33,13 +33,14 @@ v = sign(y2); NTF = (1 - z^-1)^2. Full scale is VREFP - VREFN = 0.8 V differenti
 
 ## Results
 
-From the CI run of commit e6ad989 on a clean clone (`bash .ci/run` with an empty HOME,
-2026-12-23, 8 cores, 1446 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
+From the CI run of commit e87e0b8 on a clean clone (`bash .ci/run` with an empty HOME,
+2026-12-24, 8 cores, 1551 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
 15 of 24 spec items met, every failing item on `signoff/pending`, the planted CMFB fault caught.
 `signoff run signoff/int1.toml` ended SIGNOFF PASS: DRC, LVS and extraction of ota1, int1_sw and
 int1_cap, both rows met at every corner on the extracted cells, the planted layout fault caught.
-Only SIGNOFF PASS is signed off. The CI run of commit f427afd on two cores gave the same figures
-in every row (its benches differ from e6ad989's only in comp, which no row runs).
+Only SIGNOFF PASS is signed off. The CI runs of commit f427afd on two cores and of e6ad989 on eight
+gave the same figures in every row (their benches differ from e87e0b8's in comp, which no row
+runs, and in how ota2_ac includes int2's wiring).
 
 ota1, int1_sw and int1_cap are simulated from their extracted layouts in both configurations
 (signoff's notes list every other cell as simulated from its SPICE netlist). So the ota1 rows,
@@ -106,8 +107,8 @@ scipy, matplotlib and pytest.
 CI is `.ci/run`: it installs the Python packages, runs `make test`, builds the layout, prints
 `signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and `signoff/int1.toml`.
 
-CI's wall time on clean clones with an empty HOME (2026-12-23): 1446 s (24.1 min) on this 8-core
-machine (commit e6ad989), and 5580 s (93.0 min) on two of its cores (`taskset -c 0,1 bash .ci/run`,
+CI's wall time on clean clones with an empty HOME: 1551 s (25.9 min) on this 8-core machine
+(commit e87e0b8, 2026-12-24; 1446 s for e6ad989), and 5580 s (93.0 min) on two of its cores (`taskset -c 0,1 bash .ci/run`,
 commit f427afd; `make crossings` ran on the other six cores during its first 16 min). signoff runs
 one ngspice a core (`-j $(nproc)`). Most of the time goes to the 19 whole-modulator runs (about
 6.5 CPU-min each on two cores) and the 8 settling runs (about 3.5); the per-run aims of 4 and 3

@@ -29,13 +29,14 @@ dc_mean_input_cm and int1_settling_input_cm. A single-ended source (INN at VCM) 
 
 ## Results
 
-From the CI run of commit e6ad989 on a clean clone (`bash .ci/run` with an empty HOME,
-2026-12-23, 8 cores, 1446 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
+From the CI run of commit e87e0b8 on a clean clone (`bash .ci/run` with an empty HOME,
+2026-12-24, 8 cores, 1551 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
 15 of 24 spec items met, every failing item on `signoff/pending`, the planted CMFB fault caught.
 `signoff run signoff/int1.toml` ended SIGNOFF PASS: DRC, LVS and extraction of ota1, int1_sw and
 int1_cap, both rows met at every corner on the extracted cells, the planted layout fault caught.
-Only SIGNOFF PASS is signed off. The CI run of commit f427afd on two cores gave the same figures
-in every row (its benches differ from e6ad989's only in comp, which no row runs).
+Only SIGNOFF PASS is signed off. The CI runs of commit f427afd on two cores and of e6ad989 on eight
+gave the same figures in every row (their benches differ from e87e0b8's in comp, which no row
+runs, and in how ota2_ac includes int2's wiring).
 
 ota1, int1_sw and int1_cap are simulated from their extracted layouts in both configurations
 (signoff's notes list every other cell as simulated from its SPICE netlist). So the ota1 rows,
@@ -178,7 +179,7 @@ differential, from a difference-equation run, design note 31). The row takes the
 three. In the same runs int2, the load, reaches 1 % of its step but not 0.1 % within P2 at the
 slow corners; its error is shaped by the loop and is judged by the model (later work).
 
-Settling times (us) from the CI run of e6ad989, extracted first integrator:
+Settling times (us) from the CI run of e87e0b8, extracted first integrator:
 
 | corner | full-scale | mid-rail | worst reachable | int2 to 1 % | lowest int1 node (V) |
 |---|---|---|---|---|---|
@@ -199,7 +200,7 @@ switch's gate stays within 1.67 V of the far plate, since Cs1's bottom plates ar
 before P1D. Other devices still exceed 1.98 V at 1.98 V of supply (design note 25): the rows
 boot_stress and boot_stress_cold_high stand on signoff/pending with their figures.
 
-From the CI run of e6ad989 (extracted int1_sw, schematic int2_sw):
+From the CI run of e87e0b8 (extracted int1_sw, schematic int2_sw):
 
 | corner | highest device voltage (V) | where | junction forward (V) |
 |---|---|---|---|
@@ -245,7 +246,7 @@ DC error of the whole modulator, printed by mod_dc, holds it (table above).
 
 ## Supply current
 
-Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of e6ad989, extracted
+Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of e87e0b8, extracted
 first integrator; mean error 0 FS at -0.5 FS). Budget by block (design benches above, tt): ota1
 4.90, ota2 0.98, bias 1.24 (with IBIAS), clock generator 0.26 and DAC driver 0.10, comparator 0.03, bootstraps 0.02; the rest is the switches' gate charge.
 
