@@ -65,3 +65,13 @@ RIN in INN 10k
 CPIP INP 0 2p
 CPIN INN 0 2p
 .ends host_input
+
+* Sine input u = uamp sin(2 pi ufreq (t - tdel)), 0 before tdel
+.subckt host_input_sine INP INN uamp=0.5 ufreq=1k tdel=0 uicm=0
+VIP ip 0 sin({vcm+uicm} {uamp*vref/2} {ufreq} {tdel})
+VIN in 0 sin({vcm+uicm} {-uamp*vref/2} {ufreq} {tdel})
+RIP ip INP 10k
+RIN in INN 10k
+CPIP INP 0 2p
+CPIN INN 0 2p
+.ends host_input_sine

@@ -1,4 +1,5 @@
-* The whole-modulator bench body shared by mod_tt and mod_dc (each deck sets uin first).
+* The whole-modulator bench body shared by mod_tt, mod_dc and the model's agreement deck (each
+* deck instantiates the input XIN).
 * The IP is fed as architecture section 6 says: supply through 1 ohm, references and VCM through
 * 200 ohm, IBIAS from the host's kit pfet mirror, CLK from kit inverters, the input through
 * 10 kohm per side; DOUT drives a 50 fF host input. Settles 32 cycles, then measures 256.
@@ -18,18 +19,31 @@ XIB vdd ibh host_ibias
 VMIB ibh ibias 0
 XREF vrefp vrefn vcm host_refs
 XCLK vdd clk host_clk
-XIN inp inn host_input uin={uin} uicm={uicm}
 XDUT vdd_ip 0 inp inn vrefp vrefn vcm ibias clk dout ansa_mod
 * the host's DOUT input and its wire
 CDOUT dout 0 50f
 
 .tran {tclk/32} {tstop}
-* reltol 1e-3 with trtol 1 (the truncation-error bound 7 times tighter than ngspice's default).
-* With trtol left at 7 the StrongARM's regeneration was integrated too coarsely: 24 to 27 of 256
-* decisions disagreed with the sign of y2, some at 170 mV, and y2 swung to 1.1 V. With trtol 1,
-* 1 of 256 disagreed (at 1.2 mV), as at reltol 1e-4 (none), with the same mean error (0), supply
-* current (7.49 uA) and peaks (y1 0.73 V, y2 0.34 V) at tt, in half the time (doc/design-notes.md).
-.options reltol=1e-3 trtol=1 klu bypass=1
+.options reltol=1e-3 klu bypass=1
+
+* Timestep breakpoints every 0.5 ns from 15 to 35 ns after CLK rises and every 1 ns to 46 ns,
+* through P1's rise and the comparator's decision at every corner (P1 rises 19 to 26 ns after
+* CLK). Left to the truncation error alone, the StrongARM's regeneration took steps long enough
+* that decisions went against the sign of y2 (doc/design-notes.md); with these the default trtol
+* serves. Each pulse source puts four corners a period.
+VBK1 bk1 0 pulse(0 1 {tclk/4+15n} 0.5n 0.5n 0.5n {tclk})
+VBK2 bk2 0 pulse(0 1 {tclk/4+17n} 0.5n 0.5n 0.5n {tclk})
+VBK3 bk3 0 pulse(0 1 {tclk/4+19n} 0.5n 0.5n 0.5n {tclk})
+VBK4 bk4 0 pulse(0 1 {tclk/4+21n} 0.5n 0.5n 0.5n {tclk})
+VBK5 bk5 0 pulse(0 1 {tclk/4+23n} 0.5n 0.5n 0.5n {tclk})
+VBK6 bk6 0 pulse(0 1 {tclk/4+25n} 0.5n 0.5n 0.5n {tclk})
+VBK7 bk7 0 pulse(0 1 {tclk/4+27n} 0.5n 0.5n 0.5n {tclk})
+VBK8 bk8 0 pulse(0 1 {tclk/4+29n} 0.5n 0.5n 0.5n {tclk})
+VBK9 bk9 0 pulse(0 1 {tclk/4+31n} 0.5n 0.5n 0.5n {tclk})
+VBK10 bk10 0 pulse(0 1 {tclk/4+33n} 0.5n 0.5n 0.5n {tclk})
+VBK11 bk11 0 pulse(0 1 {tclk/4+35n} 1n 1n 1n {tclk})
+VBK12 bk12 0 pulse(0 1 {tclk/4+39n} 1n 1n 1n {tclk})
+VBK13 bk13 0 pulse(0 1 {tclk/4+43n} 1n 1n 1n {tclk})
 .save v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vmdd) i(vmib)
 + v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
 

@@ -83,3 +83,15 @@ def unquantised_error(bits, y1_start, y1_end, u, a1, vref, settle, count):
         raise BadWaveform("a1 and vref must be positive")
     mean = float(np.mean(bits[settle:settle + count]))
     return mean + (y1_end - y1_start) / (a1 * vref * count) - u
+
+
+def decisions_against(bits, y2, settle, count, threshold):
+    """Decisions in the window that went against the sign of y2 held before their clock edge:
+    how many with |y2| above threshold (volts), and the largest |y2| of any such decision."""
+    bits, y2 = np.asarray(bits), np.asarray(y2, float)
+    if len(bits) < settle + count or len(y2) < settle + count:
+        raise BadWaveform(f"{min(len(bits), len(y2))} decisions, {settle + count} needed")
+    window = slice(settle, settle + count)
+    against = np.sign(y2[window]) != bits[window]
+    largest = float(np.max(np.abs(y2[window][against]))) if np.any(against) else 0.0
+    return int(np.sum(against & (np.abs(y2[window]) > threshold))), largest

@@ -9,13 +9,15 @@ import sys
 
 import numpy as np
 
-from measure.bitstream import (BadWaveform, held_value, mean_error, read_waveform, rising_edges,
-                               sample_bits, unquantised_error)
+from measure.bitstream import (BadWaveform, decisions_against, held_value, mean_error, read_waveform,
+                               rising_edges, sample_bits, unquantised_error)
 
 SETTLE, COUNT = 32, 256
 A1 = 0.25
 # y1 is read this long before CLK rises, at the end of the integration phase
 BEFORE_EDGE = 50e-9
+# a decision against y2 beyond this is the simulator's, not the comparator's offset
+AGAINST_Y2 = 0.02
 
 
 def main():
@@ -35,6 +37,8 @@ def main():
         y1_start, y1_end = held_value(wave, "y1", bounds)
         dc_error = unquantised_error(bits, y1_start, y1_end, u, A1, float(vref), SETTLE, COUNT)
         window = (wave["time"] >= bounds[0]) & (wave["time"] <= bounds[1])
+        y2_held = held_value(wave, "y2", edges[:len(bits)] - BEFORE_EDGE)
+        against, largest = decisions_against(bits, y2_held, SETTLE, COUNT, AGAINST_Y2)
     except BadWaveform as error:
         print(f"mod_post: {error}", file=sys.stderr)
         return 1
@@ -47,6 +51,8 @@ def main():
     print(f"dc_error_fs = {abs(dc_error):.6g}")
     print(f"y1_peak_v = {np.max(np.abs(wave['y1'][window])):.6g}")
     print(f"y2_peak_v = {np.max(np.abs(wave['y2'][window])):.6g}")
+    print(f"against_y2_count = {against}")
+    print(f"against_y2_max_mv = {1e3 * largest:.4g}")
     return 0
 
 

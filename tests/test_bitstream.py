@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.bitstream import (BadWaveform, held_value, mean_error, read_waveform, rising_edges,
+from measure.bitstream import (BadWaveform, decisions_against, held_value, mean_error, read_waveform, rising_edges,
                                sample_bits, unquantised_error)
 
 T = 1 / 256e3
@@ -156,3 +156,21 @@ def test_missing_y1_column_fails():
     del wave["y1"]
     with pytest.raises(BadWaveform):
         held_value(wave, "y1", [1e-6])
+
+
+def test_decisions_against_y2_counts_beyond_the_threshold():
+    y2 = np.array([0.1, -0.1, 0.03, -0.005, 0.2, -0.2])
+    bits = np.array([1, -1, -1, 1, 1, -1])
+    count, largest = decisions_against(bits, y2, 1, 5, 0.02)
+    assert count == 1
+    assert largest == pytest.approx(0.03)
+
+
+def test_decisions_against_y2_none():
+    y2 = np.array([0.1, -0.1, 0.3])
+    assert decisions_against(np.array([1, -1, 1]), y2, 0, 3, 0.02) == (0, 0.0)
+
+
+def test_decisions_against_y2_too_few_fail():
+    with pytest.raises(BadWaveform):
+        decisions_against(np.array([1, -1]), np.array([0.1, -0.1]), 1, 2, 0.02)

@@ -1,0 +1,72 @@
+Ansa model characterisation: noise of int1's two phase networks
+* Static phases, as in benches/ota1_ac.sp: a bootstrap holds no charge in a static deck, so both
+* DP and DN are up and int1_sw's VREFP pin takes VREFN. DC closes through 1e9 H, which is open
+* above a few hertz. ngspice has no periodic noise analysis: these are estimates.
+.param vstart=1 tramp=1n
+.include ../benches/host.spice
+.include ../cells/bias.spice
+.include ../cells/ota1.spice
+.include ../cells/int1_sw.spice
+.include ../cells/int1_cap.spice
+.include ../cells/int2_sw.spice
+.include ../cells/int2_cap.spice
+
+XSUP VDD host_supply
+XREF VREFP VREFN VCM host_refs
+XHIB VDD IBIAS host_ibias
+XBIAS VDD 0 IBIAS VBN VBNC VBP VBPC bias
+XIN INP INN host_input uin=0
+VH HI 0 {vdd}
+
+.subckt nz_copy VDD HI INP INN VREFN VCM VBN VBNC VBP VBPC XP XN OP ON CSPT CSPB CSNT CSNB CT
++ P1 P1B P1D P1DB P2 P2B P2D P2DB
+* the noise input in series with ota1's inverting input
+VNI XP GN dc 0 ac 1
+XOTA VDD 0 XN GN OP ON VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CT CT ota1
+XSW1 VDD 0 INP INN VREFN VREFN VCM CSPB CSNB CSPT CSNT XP XN
++ P1 P1B P1D P1DB P2 P2B P2D P2DB P2D P2DB P2D P2DB int1_sw
+XCAP1 CSPT CSPB CSNT CSNB XP OP XN ON 0 int1_cap
+XSW2 VDD 0 OP ON VREFN VREFN VCM C2PB C2NB D2PB D2NB C2PT C2NT VCM VCM
++ P1 P1B P1D P1DB P2 P2B P2D P2DB P2D P2DB P2D P2DB int2_sw
+XCAP2 C2PT C2PB D2PB C2NT C2NB D2NB VCM VCM VCM VCM int2_cap
+LDP OP XP 1e9
+LDN ON XN 1e9
+BCT CTD 0 V = min(max(v(VBN) + (v(OP) + v(ON))/2 - v(VCM), 0.3), 1.2)
+LCT CTD CT 1e9
+.ends nz_copy
+
+* integration (P2): the charge left on Ci1 at the end of the phase
+XA VDD HI INP INN VREFN VCM VBN VBNC VBP VBPC XAP XAN OAP OAN TAP TAB TAN TANB CA
++ 0 HI 0 HI HI 0 HI 0 nz_copy
+BCI nci 0 V = v(OAP) - v(XAP) - v(OAN) + v(XAN)
+
+* sampling (P1): the charge on Cs1 when P1 opens
+XB VDD HI INP INN VREFN VCM VBN VBNC VBP VBPC XBP XBN OBP OBN TBP TBB TBN TBNB CB
++ HI 0 HI 0 0 HI 0 HI nz_copy
+BCS ncs 0 V = v(TBP) - v(TBB) - v(TBN) + v(TBNB)
+
+.nodeset v(CA)=0.7 v(CB)=0.7 v(OAP)={vcm} v(OAN)={vcm} v(OBP)={vcm} v(OBN)={vcm}
+
+.control
+set num_threads=1
+op
+echo "op: int1 outputs $&v(OAP) $&v(OAN) V, CTRL $&v(CA) V"
+
+* ota1's input-referred density over the band, for the 1/f fit
+noise v(nci) v.xa.vni dec 10 20 1k
+setplot noise1
+let f = frequency
+let sin = inoise_spectrum^2
+wrdata ota1_noise.dat sin
+setplot noise2
+echo "band_in_rms = $&inoise_total"
+
+* sampled white part: 1 kHz up, above the 1/f corner
+noise v(nci) v.xa.vni dec 10 1k 10g
+setplot noise4
+echo "p2_ci_rms = $&onoise_total"
+noise v(ncs) v.xa.vni dec 10 1k 10g
+setplot noise6
+echo "p1_cs_rms = $&onoise_total"
+.endc
+.end
