@@ -4,15 +4,19 @@
 # make signoff  signoff run, whole, on every configuration in signoff/
 # make bench B=int1_settle C=ss_cold   one bench at one corner, while designing
 # make layout   the drawn cells into build/gds
-# make plots    pictures of the drawn cells into doc/img
+# make plots    the datasheet's pictures into doc/img (drawn cells, loop gains, settling, model)
+# make sweep    the model's SNDR against input level at the worst corner (long; outside CI)
 # make crossings   the crossings of the ranges and ota1's offset over samples (long; outside CI)
 CONFIG := signoff/ansa.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 B ?= mod_tt
 C ?= tt
+# the corner of the lowest sndr_model in the last CI run
+WORST ?= ff_hot
+SWEEP := build/signoff/sweep/spec/model_sweep/$(WORST)
 
-.PHONY: run test signoff bench layout crossings plots
+.PHONY: run test signoff bench layout crossings plots sweep
 
 run:
 	signoff sim $(CONFIG) mod_tt --corner tt
@@ -21,8 +25,18 @@ run:
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_int1.py
 
-plots: layout
+plots: layout sweep
 	$(KLAYOUT_PYTHON) layout/plot_cells.py
+	signoff sim $(CONFIG) ota1_ac ota2_ac --corner tt --out build/signoff/plots
+	signoff sim $(CONFIG) int1_settle --corner ss_hot --at uicm=0 --out build/signoff/plots_settle
+	$(PYTHON) -m measure.plots loop build/signoff/plots/spec/ota1_ac/tt doc/img/ota1_loop.png
+	$(PYTHON) -m measure.plots loop build/signoff/plots/spec/ota2_ac/tt doc/img/ota2_loop.png
+	$(PYTHON) -m measure.plots settle build/signoff/plots_settle/spec/int1_settle/ss_hot doc/img/int1_settle.png
+	$(PYTHON) -m measure.plots spectrum $(SWEEP)/trace.txt doc/img/model_spectrum.png --title "Model output spectrum, -6 dBFS, $(WORST)"
+	$(PYTHON) -m measure.plots sweep $(SWEEP)/sweep.txt doc/img/model_sweep.png --title "Model SNDR against input level, $(WORST)"
+
+sweep:
+	signoff sim $(CONFIG) model_sweep --corner $(WORST) --out build/signoff/sweep
 
 test:
 	$(PYTHON) -m pytest -q tests

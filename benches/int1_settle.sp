@@ -221,5 +221,32 @@ foreach c fs wst
 end
 echo "jump_lowest_v = $&lowest"
 echo "jump_highest_v = $&highest"
+
+* y1 of case fs around its step, for the datasheet plot
+let sw_from = t_before
+let sw_to = tstep0 + 1.25*tclk
+let sw_i1 = floor(length(time)*mean(time lt sw_from) + 0.5)
+let sw_i2 = floor(length(time)*mean(time lt sw_to) + 0.5)
+let sw_ya = v(y1pfs) - v(y1nfs)
+let sw_p2d = v(xfs.p2d)
+let sw_clk = v(clka)
+let sw_time = time[sw_i1,sw_i2]
+let sw_y1 = sw_ya[sw_i1,sw_i2]
+let sw_p2dw = sw_p2d[sw_i1,sw_i2]
+let sw_clkw = sw_clk[sw_i1,sw_i2]
+let sw_yfin = 0*sw_time + yffs
+* wrdata writes a plot's whole scale, so the window goes into a plot of its own
+set sw_plot = $curplot
+setplot new
+let time = {$sw_plot}.sw_time
+let y1 = {$sw_plot}.sw_y1
+let p2d = {$sw_plot}.sw_p2dw
+let clk = {$sw_plot}.sw_clkw
+let yfin = {$sw_plot}.sw_yfin
+setscale time
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata settle_fs.dat y1 p2d clk yfin
 .endc
 .end

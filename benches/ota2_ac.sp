@@ -177,5 +177,11 @@ if pmc > -900 and pmd > -900 and fuc > 0 and fud > 0
   end
   echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
 end
+
+* loop gains for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata ota2_loop.dat mg_a ph_a mg_b ph_b
 .endc
 .end
