@@ -1,12 +1,4 @@
-# Ansa: second-order switched-capacitor delta-sigma modulator on SKY130.
-# make run      the main job: the whole modulator at typical (mean error, supply current, plot)
-# make test     the project's own tests (measurement code)
-# make signoff  signoff run, whole, on every configuration in signoff/
-# make bench B=int1_settle C=ss_cold   one bench at one corner, while designing
-# make layout   the drawn cells into build/gds
-# make plots    the datasheet's pictures into doc/img (drawn cells, loop gains, settling, model)
-# make sweep    the model's SNDR against input level at the worst corner (long; outside CI)
-# make crossings   the crossings of the ranges and ota1's offset over samples (long; outside CI)
+# Ansa build, tests and sign-off
 CONFIG := signoff/ansa.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)

@@ -1,13 +1,11 @@
-bias_op: the bias cell alone, fed from the host's pfet mirror; total current and bias voltages
-* A short transient (idle current from a transient, as the house rules ask): 2 us, averaged over
-* the second microsecond. ibias_total_ua = VDD current of the bias cell + the IBIAS current.
+bias_op: bias cell operating point
 .param vstart=1 tramp=1n
 .include host.spice
 .include ../cells/bias.spice
 
 XSUP VDD host_supply
 XHIB VDD IBH host_ibias
-* 0 V sources to read the two currents that make up the budget
+* current meters
 VMB VDD VDDB 0
 VMI IBH IBIAS 0
 XB VDDB 0 IBIAS VBN VBNC VBP VBPC bias

@@ -1,7 +1,4 @@
-Ansa bootstrap stress: every bootstrapped switch device in the running modulator
-* Two modulators at the input's limits (u = +0.75 and -0.75 FS, common mode VCM + 0.1 V), so
-* that each sampling switch closes onto a plate that a v = -1 (or +1) cycle left at the far
-* reference. Judged from cycle 4 on, once the loop runs.
+Ansa bootstrap stress
 .param vstart=1 tramp=1n
 .param uicm=0.1
 .include host.spice
@@ -20,7 +17,7 @@ XB vdd 0 inpb innb vrefp vrefn vcm ibb clk doutb ansa_mod
 CDA douta 0 50f
 CDB doutb 0 50f
 
-* gear: the trapezoidal rule rings at sub-ns edges, which reads as false stress
+* Use gear: the trapezoidal rule rings at sub-ns edges and reads as false stress.
 .options method=gear
 .tran 10n {tstop}
 

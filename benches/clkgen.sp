@@ -1,19 +1,4 @@
-* clkgen: four-phase clock generator and DAC driver at 256 kHz, real gate loads
-* The clock generator takes CLK from the host's kit-inverter driver and VCM from the host's
-* buffer. Each phase line carries the gates it drives in the IP plus its route. dacdrv takes P2D
-* and a Q/QB pair from kit inverters that change 200 ns after each CLK rise (as the comparator's
-* latch does) and alternates the bit each cycle; its outputs carry 100 fF.
-* Printed (over two whole cycles after one cycle of start):
-*   d_ns        smallest delay P1 to P1D and P2 to P2D, both edges, at VDD/2
-*   g_ns        smallest gap from the last P1-family output turning off (P1, P1D falling, P1B, P1DB
-*               rising) to the first P2-family output turning on, and the converse at CLK rising;
-*               complements included, so g_ns > 0 means no overlap of any pair
-*   transfer_us smallest time from P2D on (P2D up, P2DB down) to P2 off (P2 down, P2B up)
-*   d2g_ns      largest 2d + g at one edge (d the larger of that edge's two delays)
-*   idd_ua      clock generator's average supply current (dacdrv has its own ammeter)
-*   dac_idd_ua  dacdrv's average supply current
-*   dac_skew_ns largest delay from P2D rising to DP or DN rising
-*   dac_both_max_v  highest value of min(DP, DN): below VDD/2 means DP and DN never overlap
+* clkgen: clock generator and DAC driver
 .param vstart=1 tramp=1n
 .include host.spice
 .include ../cells/clockgen.spice
@@ -25,10 +10,7 @@ XREF VREFP VREFN VCM host_refs
 VMG VDDP VDDG 0
 VMD VDDP VDDD 0
 XCG VDDG 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clockgen
-* Phase-line loads: the gates each line drives in int1_sw, int2_sw, ota1, ota2, the comparator
-* and dacdrv, at their own sizes (m = copies), channel ends on the node they sit on in the IP
-* (VCM for the switches, a rail for the gates whose source is one), and 25 fF of route each as in
-* ansa_mod. P1 carries the most: about 120 fF of gates (12 um^2) and its route.
+* Phase-line loads, the gates each line drives in the IP
 * P1: CMFB refresh switches, bottom-plate and top-plate switches, the comparator's tail and resets
 XLP1A VCM P1 VCM 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 XLP1B VCM P1 VCM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
@@ -64,19 +46,18 @@ CWP2B P2B 0 25f
 CWP2D P2D 0 25f
 CWP2DB P2DB 0 25f
 
-* Decision stand-in: the bit flips 200 ns after each CLK rise; kit inverters give Q and QB.
+* bit stand-in, flips 200 ns after each CLK rise
 VQS qs 0 pulse(0 {vdd} {tclk/4+200n} 1n 1n {tclk-1n} {2*tclk})
 XQ1 qs 0 0 VDDP VDDP QB sky130_fd_sc_hd__inv_1
 XQ2 QB 0 0 VDDP VDDP Q sky130_fd_sc_hd__inv_1
 XDD VDDD 0 Q QB P2D DP DPB DN DNB dacdrv
-* Estimated reference-switch loads of both integrators plus route.
+* reference-switch loads and route
 CDP DP 0 100f
 CDPB DPB 0 100f
 CDN DN 0 100f
 CDNB DNB 0 100f
 
-* The same tolerances as benches/comp.sp (where the default reltol gave wrong latch decisions), so
-* edge times here are read to well under 0.1 ns.
+* tolerances of benches/comp.sp, edges to well under 0.1 ns
 .option method=gear reltol=1e-5 vntol=1e-8
 
 .control
@@ -275,7 +256,7 @@ if q3dn < q3d
   let q3d = q3dn
 end
 let sk3 = q3d - q3p
-* Figures
+* figures
 let gmin = gf2
 if gr2 < gmin
   let gmin = gr2

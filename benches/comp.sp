@@ -1,12 +1,4 @@
-* comp: StrongARM comparator on ota2's held output at 256 kHz
-* Each comparator (XC 1 mV, XL 0.2 V, alternating sign) decides on a real second integrator
-* clocked by the clock generator, so its kickback lands on ota2's output in hold. int2's
-* references sit at VCM and its DAC lines hold DP and DN on, so each Cd2 bottom plate sits on both
-* reference pins and never floats: y2 moves only by a2 y1. With dacdrv switching the DAC lines,
-* XC's 1 mV walked away at tt: the reference switches inject a charge that depends on the bit (a
-* bootstrapped gate on one side, a plain nfet on the other).
-* Printed: t_decide_ns (worst P1 rise to Q at VDD/2, 8 decisions), idd_ua (XC over eight cycles,
-* DOUT's 50 fF included), errors (wrong DOUT 1 us after P1 rose, 10 decisions of each comparator).
+* comp: comparator on ota2's held output
 .param vstart=1 tramp=1n
 .include host.spice
 .include ../cells/bias.spice
@@ -25,8 +17,7 @@ XCG VDDP 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clockgen
 VMC VDDP VDDC 0
 VML VDDP VDDL 0
 
-* y1 per side steps 100 ns after each CLK fall: -v in the first sample (y2 starts at 0), then
-* +2v, -2v, ..., so that a2 = 1/2 makes y2 alternate between -v and +v
+* y1 steps so that y2 alternates between -v and +v
 VYS ys 0 pulse({-2*vsmall} {2*vsmall} {3*tclk/4+100n} 1n 1n {tclk-1n} {2*tclk})
 VYF yf ys pwl(0 {vsmall} {3*tclk/4+100n} {vsmall} {3*tclk/4+101n} 0)
 EYSP Y1SP VCM yf 0 1
@@ -36,11 +27,7 @@ VYG yg yl pwl(0 {vlarge} {3*tclk/4+100n} {vlarge} {3*tclk/4+101n} 0)
 EYLP Y1LP VCM yg 0 1
 EYLN Y1LN VCM yg 0 -1
 
-* int2 with CTRL and the summing nodes reachable (benches/int2_open.spice). Until INIT falls at
-* 10 ns, each summing node takes its DC from its own output (as Ci2 closes it) and CTRL the value
-* that the switched-capacitor CMFB settles to, so the operating point starts ota2 at its common
-* mode with y2 = 0. Held through 1e9 H for the whole run instead, some corners stopped at t = 0
-* (timestep too small) and others started y2 up to 1.5 mV off.
+* Open the DC paths at 10 ns: held for the whole run, some corners stopped at t = 0 (design note 35).
 .subckt int2_held VDD Y1P Y1N VCM Y2P Y2N VBN VBNC VBP VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB INIT
 XI2 VDD Y1P Y1N VCM VCM VCM Y2P Y2N X2P X2N X2N X2P CTRL CTRL VBN VBNC VBP VBPC
 + P1 P1B P1D P1DB P2 P2B P2D P2DB VDD 0 VDD 0 int2_open
@@ -71,16 +58,13 @@ CDOUTL DOUTL 0 50f
 CQL QL 0 5f
 CQBL QBL 0 5f
 
-* Start both latches at Q = 1; decision 0, on y2 = 0, is not measured.
+* start both latches at Q = 1
 .ic v(Q)={vdd} v(QB)=0 v(QL)={vdd} v(QBL)=0
 
-* Tight tolerances: at the default reltol (1e-3, about 1.8 mV on a node at VDD) the truncation
-* error on the latch's internal nodes exceeds the 1 mV input, and decisions came out wrong or
-* reversed depending on corner and integration method. At reltol = 1e-5 trap and gear agree.
+* Keep reltol at 1e-5: at 1e-3 the simulator decided 1 mV wrongly (design note 13).
 .option method=gear reltol=1e-5 vntol=1e-8
 
-* Measures are taken in the control part from the run itself: VDD/2 from the supply pin, the clock
-* edges from P1, so nothing depends on a constant copied here.
+* levels and edges from the run itself
 .control
 set num_threads=1
 save p1 q dout doutl vddc vmc#branch y2sp y2sn y2lp y2ln

@@ -1,12 +1,4 @@
-Ansa int1 settling: full-scale, mid-rail and worst reachable steps at real clocks, time to 0.1 %
-* Cases (v from the bench, N = nstep hold cycles, then the step cycle N with v = -1):
-*   fs   u = +1, v = +1 through the hold (no net charge), step 0 -> +0.4 V
-*   mid  u = 0, v alternating, step 0 -> +0.2 V with the input switches at mid-rail
-*   wst  the loop's worst reachable state (a difference-equation run of the loop, doc/design-notes.md):
-*        u = +1 and v = +1, then u = 0.75 from cycle N - 2 and v = -1 from cycle N - 1,
-*        so y1 steps +0.30 -> +0.65 V, ending near the swing's edge
-* Each case runs once, with its clock stopped in the step cycle's P2: up to the host clock's next
-* rising edge its P2 is the real one, and the held P2 after it gives the final value.
+Ansa int1 settling
 .param vstart=1 tramp=1n
 .param uicm=0
 .include host.spice
@@ -21,16 +13,16 @@ XSUP vdd host_supply
 XREF vrefp vrefn vcm host_refs
 XCLK vdd clka host_clk
 
-* gate the clock off from the step cycle's P2 on (EN falls while CLK is low)
+* Gate the clock off in the step cycle's P2; the held P2 gives the final value (design note 34).
 VEN en0 0 pwl(0 {vdd} {tstep0+0.75*tclk} {vdd} {tstep0+0.75*tclk+2n} 0)
 XEN1 en0 0 0 vdd vdd en1 sky130_fd_sc_hd__inv_2
 XEN2 en1 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 XAND clka en 0 0 vdd vdd clkg sky130_fd_sc_hd__and2_2
 
-* v (inverted, then two kit inverters), changing 50 ns after CLK rises as the comparator's does
+* v, 50 ns after CLK rises as the comparator's
 * fs: -1 from the step cycle
 VQ1 q10 0 pwl(0 0 {tstep0+50n} 0 {tstep0+52n} {vdd})
-* mid: +1 in even cycles, -1 in odd ones and from the step cycle (N even) on
+* mid: alternating, -1 from the step cycle
 VQ2 q20 0 pwl(0 0
 + {tclk/4+1*tclk+50n} 0 {tclk/4+1*tclk+52n} {vdd} {tclk/4+2*tclk+50n} {vdd} {tclk/4+2*tclk+52n} 0
 + {tclk/4+3*tclk+50n} 0 {tclk/4+3*tclk+52n} {vdd} {tclk/4+4*tclk+50n} {vdd} {tclk/4+4*tclk+52n} 0
@@ -55,7 +47,7 @@ Xfs vdd inpf innf vrefp vrefn vcm ib1 clkg q1 q1b y1pfs y1nfs y2pfs y2nfs int_pa
 XINM inpm innm host_input uin=0 uicm={uicm}
 XIB2 vdd ib2 host_ibias
 Xmid vdd inpm innm vrefp vrefn vcm ib2 clkg q2 q2b y1pmid y1nmid y2pmid y2nmid int_pair
-* case wst: u moves in the P2 of cycle N - 3, while the input switches are open
+* case wst, u moves while the input switches are open
 XINW inpw innw host_input_step u0=1 u1=0.75 tu={tstep0-2.5*tclk} uicm={uicm}
 XIB3 vdd ib3 host_ibias
 Xwst vdd inpw innw vrefp vrefn vcm ib3 clkg q3 q3b y1pwst y1nwst y2pwst y2nwst int_pair
@@ -74,8 +66,7 @@ Xwst vdd inpw innw vrefp vrefn vcm ib3 clkg q3 q3b y1pwst y1nwst y2pwst y2nwst i
 set num_threads=1
 run
 
-* times restate the parameters above (tclk from benches/host.spice, nstep = 12), since control
-* lines cannot read them: y1 before the step, the final value in the held P2, the step cycle
+* Restate tclk and nstep = 12: control lines cannot read .param values.
 let tclk = 1/256e3
 let tstep0 = tclk/4 + 12*tclk
 let t_before = tstep0 + tclk/4
@@ -88,7 +79,7 @@ let vhalf = vsup/2
 let lo = 0.3
 let hi = vsup - 0.3
 
-* expected steps (a1 (u - v) vref) and int2's steps (a2 y1 - c2 v) in volts
+* expected steps, a1 (u - v) vref
 set cases = ( fs mid wst )
 set steps = ( 0.4 0.2 0.35 )
 let nvalid = 0
@@ -101,7 +92,7 @@ foreach c $cases
   let kk = k
   let nominal = $steps[$&kk]
 
-  * P2D rising in the step cycle; the real P2 ends at the host clock's next rise
+  * real P2 of the step cycle
   meas tran tp2d{$c} when v(x{$c}.p2d)=$&vhalf rise=1 td=$&t_before
   meas tran tp2{$c} when v(clka)=$&vhalf rise=1 td=$&t_inp2
   let t_on = tp2d{$c}
@@ -118,13 +109,13 @@ foreach c $cases
   let charge_err = 100*(step - nominal)/nominal
   echo "case $c: step $&step V against $&nominal V ($&charge_err %)"
 
-  * the p2d jump: lowest and highest output in the step cycle
+  * p2d jump
   meas tran jlop{$c} min v(y1p{$c}) from=$&t_cyc0 to=$&t_cyc1
   meas tran jlon{$c} min v(y1n{$c}) from=$&t_cyc0 to=$&t_cyc1
   meas tran jhip{$c} max v(y1p{$c}) from=$&t_cyc0 to=$&t_cyc1
   meas tran jhin{$c} max v(y1n{$c}) from=$&t_cyc0 to=$&t_cyc1
 
-  * settling to 0.1 % of the step, only for a step of its nominal size +/-2 % inside the swing
+  * settling to 0.1 %, only for a step within 2 % of nominal inside the swing
   let band = 0.001*abs(step)
   let yfin = yf{$c}
   let err = abs(ya - yfin)
@@ -146,7 +137,7 @@ foreach c $cases
     echo "case $c: the step is not its nominal size +/-2 % inside the swing"
   end
 
-  * int2 (int1's load) to 1 % and 0.1 % of its own step
+  * int2 to 1 % and 0.1 %
   let za = v(y2p{$c}) - v(y2n{$c})
   meas tran z0{$c} find za at=$&t_before
   meas tran zf{$c} find za at=$&t_final
@@ -179,7 +170,7 @@ foreach c $cases
   let k = k + 1
 end
 
-* settle_time_us: the slowest case, printed only when all three cases gave a time
+* Print the slowest case only when all three gave a time (design note 29).
 if nvalid = 3
   echo "settle_time_us = $&tworst"
 end
@@ -192,7 +183,7 @@ if n2 = 3
   end
 end
 
-* every node of int1 in the step cycle, fs and wst: no junction to the substrate goes forward
+* int1's node extremes in the step cycle
 set nodes = ( xp xn cspt csnt cspb csnb ctrl xota.fn xota.fp xota.sn xota.sp xota.tail )
 let lowest = 9
 let highest = -9
@@ -222,7 +213,7 @@ end
 echo "jump_lowest_v = $&lowest"
 echo "jump_highest_v = $&highest"
 
-* y1 of case fs around its step, for the datasheet plot
+* datasheet plot, case fs
 let sw_from = t_before
 let sw_to = tstep0 + 1.25*tclk
 let sw_i1 = floor(length(time)*mean(time lt sw_from) + 0.5)
@@ -235,7 +226,7 @@ let sw_y1 = sw_ya[sw_i1,sw_i2]
 let sw_p2dw = sw_p2d[sw_i1,sw_i2]
 let sw_clkw = sw_clk[sw_i1,sw_i2]
 let sw_yfin = 0*sw_time + yffs
-* wrdata writes a plot's whole scale, so the window goes into a plot of its own
+* Copy the window into a plot of its own: wrdata writes a plot's whole scale.
 set sw_plot = $curplot
 setplot new
 let time = {$sw_plot}.sw_time

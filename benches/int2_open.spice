@@ -1,7 +1,5 @@
 * int2 with its loops brought out
-* The wiring and wire loads of cells/int2.spice, with the summing nodes (X2P, X2N), ota2's inputs
-* (INP, INN) and its CM break (CTRLG, CTRLF) as ports, for the benches that break or start those
-* loops. int2 itself joins X2N to INP, X2P to INN and CTRLG to CTRLF.
+* cells/int2.spice joins X2N to INP, X2P to INN and CTRLG to CTRLF; here they are ports.
 .include ../cells/ota2.spice
 .include ../cells/int2_sw.spice
 .include ../cells/int2_cap.spice

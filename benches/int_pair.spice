@@ -1,5 +1,4 @@
-* Both integrators with their clocks, bias and DAC drive
-* v comes from the bench (Q, QB) in place of the comparator.
+* Both integrators with clocks, bias and DAC drive
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/bias.spice
@@ -9,6 +8,7 @@
 .subckt int_pair VDD INP INN VREFP VREFN VCM IBIAS CLK Q QB Y1P Y1N Y2P Y2N
 XBIAS VDD 0 IBIAS VBN VBNC VBP VBPC bias
 XCLK VDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clockgen
+* v from the bench on Q and QB, no comparator
 XDAC VDD 0 Q QB P2D DP DPB DN DNB dacdrv
 XI1 VDD 0 INP INN VREFP VREFN VCM Y1P Y1N VBN VBNC VBP VBPC
 + P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB int1

@@ -1,36 +1,29 @@
-* The whole-modulator bench body shared by mod_tt, mod_dc and the model's agreement deck (each
-* deck instantiates the input XIN).
-* The IP is fed as architecture section 6 says: supply through 1 ohm, references and VCM through
-* 200 ohm, IBIAS from the host's kit pfet mirror, CLK from kit inverters, the input through
-* 10 kohm per side; DOUT drives a 50 fF host input. Settles 32 cycles, then measures 256.
+* Whole-modulator bench body
 .param vstart=1 tramp=1n
-* the input's common mode relative to VCM (0 unless a row sets it)
+* input common mode from VCM
 .param uicm=0
 .param ncyc_settle=32 ncyc_meas=256
-* one cycle more, so that y1 is read at the end of the last measured cycle
+* one cycle more, for y1 at the end of the last measured cycle
 .param tstop={(ncyc_settle+ncyc_meas+1)*tclk}
 .include host.spice
 .include ../cells/ansa_mod.spice
 
 XSUP vdd host_supply
-* current meters: the IP's VDD pin and its IBIAS pin
+* current meters, VDD and IBIAS pins
 VMDD vdd vdd_ip 0
 XIB vdd ibh host_ibias
 VMIB ibh ibias 0
 XREF vrefp vrefn vcm host_refs
 XCLK vdd clk host_clk
 XDUT vdd_ip 0 inp inn vrefp vrefn vcm ibias clk dout ansa_mod
-* the host's DOUT input and its wire
+* host DOUT load
 CDOUT dout 0 50f
 
 .tran {tclk/32} {tstop}
 .options reltol=1e-3 klu bypass=1
 
-* Timestep breakpoints every 0.5 ns from 15 to 35 ns after CLK rises and every 1 ns to 46 ns,
-* through P1's rise and the comparator's decision at every corner (P1 rises 19 to 26 ns after
-* CLK). Left to the truncation error alone, the StrongARM's regeneration took steps long enough
-* that decisions went against the sign of y2 (doc/design-notes.md); with these the default trtol
-* serves. Each pulse source puts four corners a period.
+* Force timestep breakpoints through P1's rise and the decision, 15 to 46 ns after CLK rises.
+* Without them the StrongARM's regeneration took long steps and decided against y2 (design note 36).
 VBK1 bk1 0 pulse(0 1 {tclk/4+15n} 0.5n 0.5n 0.5n {tclk})
 VBK2 bk2 0 pulse(0 1 {tclk/4+17n} 0.5n 0.5n 0.5n {tclk})
 VBK3 bk3 0 pulse(0 1 {tclk/4+19n} 0.5n 0.5n 0.5n {tclk})
@@ -47,12 +40,12 @@ VBK13 bk13 0 pulse(0 1 {tclk/4+43n} 1n 1n 1n {tclk})
 .save v(clk) v(dout) v(vdd_ip) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vmdd) i(vmib)
 + v(xin.ip) v(xin.in) v(xref.rp) v(xref.rn)
 
-* The waveform for the post step (measure/mod_post.py reads the bits): a uniform grid of tclk/32.
+* waveform for measure/mod_post.py, on a uniform grid
 .control
 set num_threads=1
 run
-* supply current over the 256 measured cycles (32 to 288, whole clock periods), the IP's VDD pin
-* plus its IBIAS pin; the clock is 256 kHz (benches/host.spice)
+* supply current over cycles 32 to 288
+* Restate the 256 kHz clock: control lines cannot read .param values (design note 17).
 let tclk = 1/256e3
 let t_from = 32*tclk
 let t_to = 288*tclk

@@ -1,8 +1,4 @@
-ota1_ac: ota1 loop gains in its real switched-capacitor loads, both phases, and its CM loop
-* Four copies of int1's cells (ota1, int1_sw, int1_cap) with int2's switches and capacitors as
-* ota1's load: A and C with the phases of p2 (integrate), B and D with those of p1 (hold).
-* A, B: differential loop broken at the summing nodes. C, D: CM loop broken between CTRLF and
-* CTRLG. Breaks: DC closed through 1e9 H, AC injected through 1 uF; crossings from 1 kHz.
+ota1_ac: ota1 loop gains
 .param vstart=1 tramp=1n
 .include host.spice
 .include ../cells/bias.spice
@@ -23,12 +19,11 @@ VH HI 0 {vdd}
 .subckt ac_copy VDD HI INP INN VREFN VCM VBN VBNC VBP VBPC GP GN XP XN OP ON CG CF
 + P1 P1B P1D P1DB P2 P2B P2D P2DB
 XOTA VDD 0 GP GN OP ON VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CG CF ota1
-* A bootstrap holds no gate charge in a static deck: both DP and DN are up and int1_sw's VREFP pin
-* takes VREFN, so each bottom plate in p2 sits on VREFN through its plain nfet.
+* Tie VREFP's pin to VREFN with DP and DN up: a static deck holds no bootstrap charge.
 XSW1 VDD 0 INP INN VREFN VREFN VCM CSPB CSNB CSPT CSNT XP XN
 + P1 P1B P1D P1DB P2 P2B P2D P2DB P2D P2DB P2D P2DB int1_sw
 XCAP1 CSPT CSPB CSNT CSNB XP OP XN ON 0 int1_cap
-* int2: its summing nodes and outputs held at VCM, where ota2 keeps them
+* int2 load, summing nodes and outputs at VCM
 XSW2 VDD 0 OP ON VREFN VREFN VCM C2PB C2NB D2PB D2NB C2PT C2NT VCM VCM
 + P1 P1B P1D P1DB P2 P2B P2D P2DB P2D P2DB P2D P2DB int2_sw
 XCAP2 C2PT C2PB D2PB C2NT C2NB D2NB VCM VCM VCM VCM int2_cap
@@ -51,8 +46,7 @@ VIAP IAP 0 dc 0 ac 0.5
 VIAN IAN 0 dc 0 ac 0.5 180
 LDAP OAN SAN 1e9
 LDAN OAP SAP 1e9
-* the DC that the SC CMFB settles CTRL to, VBN + (output CM - VCM), clamped: unclamped, Newton
-* found CTRL below ground with the off refresh switches conducting
+* CTRL's DC from the CMFB's settled value, clamped against a false operating point (design note 6)
 BCA CDA 0 V = min(max(v(VBN) + (v(OAP) + v(OAN))/2 - v(VCM), 0.3), 1.2)
 LCA CDA CA 1e9
 
@@ -80,7 +74,7 @@ CKC IKC KGC 1u
 VIKC IKC 0 dc 0 ac 1
 BCC CDC 0 V = min(max(v(VBN) + (v(OCP) + v(OCN))/2 - v(VCM), 0.3), 1.2)
 LCC CDC KSC 1e9
-* the sinks' gate load on the CMFB side: a replica of the ten sink units under their cascodes
+* sink gate load, replica of the ten sink units
 XRCC RSC VBNC VDD 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRC RSC KSC 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -97,8 +91,7 @@ LCD CDD KSD 1e9
 XRDC RSD VBNC VDD 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRD RSD KSD 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* int2's y1 switches in p1 (copies B and D): a static deck has no bootstrap charge, so each
-* gate takes its on-state DC, the output plus 0.75 VDD (boot_stress), through 1e9 H
+* int2's y1 switch gates at their on-state DC in B and D (design note 23)
 BGB1 GB1 0 V = v(OBP) + 0.75*v(HI)
 BGB2 GB2 0 V = v(OBN) + 0.75*v(HI)
 LGB1 GB1 xb.xsw2.xbyp_g 1e9
@@ -120,7 +113,7 @@ echo "ota1_idd_ua = $&ota1_idd_ua"
 let vocm_a = (v(OAP) + v(OAN))/2 - v(VCM)
 let vocm_c = (v(OCP) + v(OCN))/2 - v(VCM)
 echo "op: output CM - VCM: A $&vocm_a C $&vocm_c; CTRL $&v(CA) V"
-* input-referred offset: in p1 the DC loop is unity-gain, so the output carries the offset
+* offset from p1, a unity-gain DC loop
 let offset_mv = (v(OBP) - v(OBN))*1000
 echo "offset_mv = $&offset_mv"
 ac dec 20 1 1g
@@ -139,7 +132,7 @@ let ph_b = 180 + 180/pi*cph(rrb)
 let ph_c = 180 + 180/pi*cph(rrc)
 let ph_d = 180 + 180/pi*cph(rrd)
 
-* sentinels: a failed meas leaves them unchanged, and nothing fed by them is printed
+* Set sentinels: a failed meas keeps its old value, and nothing fed by one is printed.
 let a0a = -999
 let a0b = -999
 let pma = -999
@@ -162,7 +155,7 @@ meas ac pmc find ph_c when mg_c=0 fall=1 from=1e3
 meas ac pmd find ph_d when mg_d=0 fall=1 from=1e3
 echo "unity-gain: p2 $&fua Hz PM $&pma; p1 $&fub Hz PM $&pmb; CM p2 $&fuc Hz PM $&pmc; CM p1 $&fud Hz PM $&pmd"
 
-* figures: the worse phase
+* figures, worse phase
 if a0a > -900 and a0b > -900
   let dc_gain_db = a0a
   if a0b < a0a
@@ -185,7 +178,7 @@ if pmc > -900 and pmd > -900 and fuc > 0 and fud > 0
   echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
 end
 
-* loop gains for the datasheet plot
+* datasheet plot
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

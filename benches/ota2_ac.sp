@@ -1,8 +1,4 @@
-ota2_ac: ota2 loop gains in its real switched-capacitor loads, both phases, and its CM loop
-* Four copies of int2's cells (ota2, int2_sw, int2_cap) with the comparator on the outputs:
-* A and C with the phases of p2 (integrate), B and D with those of p1 (hold, comparator deciding).
-* A, B: differential loop broken at the summing nodes. C, D: CM loop broken between CTRLF and
-* CTRLG. Breaks: DC closed through 1e9 H, AC injected through 1 uF; crossings from 1 kHz.
+ota2_ac: ota2 loop gains
 .param vstart=1 tramp=1n
 .include host.spice
 .include ../cells/bias.spice
@@ -20,9 +16,7 @@ XBIAS VDD 0 IBIAS VBN VBNC VBP VBPC bias
 VH HI 0 {vdd}
 .subckt ac_copy VDD VDDC VREFN VCM VBN VBNC VBP VBPC GP GN XP XN OP ON CG CF Q QB
 + P1 P1B P1D P1DB P2 P2B P2D P2DB
-* int1's outputs held at VCM, where ota1 keeps them. A bootstrap holds no gate charge in a static
-* deck: both DP and DN are up and the VREFP pin takes VREFN, so each Cd2 bottom plate in p2 sits
-* on VREFN through its plain nfet.
+* int1's outputs at VCM. Tie VREFP's pin to VREFN with DP and DN up: no bootstrap charge here.
 XI2 VDD VCM VCM VREFN VREFN VCM OP ON XP XN GP GN CG CF VBN VBNC VBP VBPC
 + P1 P1B P1D P1DB P2 P2B P2D P2DB P2D P2DB P2D P2DB int2_open
 XCMP VDDC 0 OP ON P1 Q QB DOUT comparator
@@ -31,10 +25,8 @@ CWQ Q 0 3f
 CWQB QB 0 3f
 .ends ac_copy
 
-* Each summing node takes its DC from its own output through 1e9 H and a source of vy2/2 (Ci2
-* holds y2). Hold y2 off zero and reach the operating point by gmin stepping: with y2 = 0, or by
-* plain Newton, the comparator sat metastable (both latch nodes near 0.85 V), not decided as it is
-* for most of the hold phase. The comparator has its own supply pin, so VMA reads ota2 and int2_sw.
+* Hold y2 off zero: at y2 = 0, or by plain Newton, the comparator sat metastable near 0.85 V.
+* The comparator has its own supply pin, so VMA reads ota2 and int2_sw only.
 
 * ---- A: differential loop, p2 ----
 VMA VDD VDDA 0
@@ -50,8 +42,7 @@ LDAP OAN HAN 1e9
 LDAN OAP HAP 1e9
 VYAN HAN SAN {-vy2/2}
 VYAP HAP SAP {vy2/2}
-* the DC that the SC CMFB settles CTRL to, VBN + (output CM - VCM), clamped: unclamped, Newton
-* found CTRL below ground with the off refresh switches conducting
+* CTRL's DC from the CMFB's settled value, clamped against a false operating point (design note 6)
 BCA CDA 0 V = min(max(v(VBN) + (v(OAP) + v(OAN))/2 - v(VCM), 0.3), 1.2)
 LCA CDA CA 1e9
 
@@ -83,7 +74,7 @@ CKC IKC KGC 1u
 VIKC IKC 0 dc 0 ac 1
 BCC CDC 0 V = min(max(v(VBN) + (v(OCP) + v(OCN))/2 - v(VCM), 0.3), 1.2)
 LCC CDC KSC 1e9
-* the sinks' gate load on the CMFB side: a replica of the two sink units under their cascodes
+* sink gate load, replica of the two sink units
 XRCC RSC VBNC VDD 0 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XRC RSC KSC 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -132,7 +123,7 @@ let ph_b = 180 + 180/pi*cph(rrb)
 let ph_c = 180 + 180/pi*cph(rrc)
 let ph_d = 180 + 180/pi*cph(rrd)
 
-* sentinels: a failed meas leaves them unchanged, and nothing fed by them is printed
+* Set sentinels: a failed meas keeps its old value, and nothing fed by one is printed.
 let a0a = -999
 let a0b = -999
 let pma = -999
@@ -155,7 +146,7 @@ meas ac pmc find ph_c when mg_c=0 fall=1 from=1e3
 meas ac pmd find ph_d when mg_d=0 fall=1 from=1e3
 echo "unity-gain: p2 $&fua Hz PM $&pma; p1 $&fub Hz PM $&pmb; CM p2 $&fuc Hz PM $&pmc; CM p1 $&fud Hz PM $&pmd"
 
-* figures: the worse phase
+* figures, worse phase
 if a0a > -900 and a0b > -900
   let dc_gain_db = a0a
   if a0b < a0a
@@ -178,7 +169,7 @@ if pmc > -900 and pmd > -900 and fuc > 0 and fud > 0
   echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
 end
 
-* loop gains for the datasheet plot
+* datasheet plot
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

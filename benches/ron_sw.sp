@@ -1,29 +1,12 @@
-Ansa ron_sw: on-resistance of each switch type of int1_sw, over 0.3 to 1.3 V
-* Design bench (architecture section 3, review finding R1): each switch type of the real int1_sw
-* cell, held in its on phase, with its two sides 10 mV apart; Ron = 10 mV / current.
-*  XA  bootstrapped TG at the input (P1D clocked at 256 kHz through kit inverters): INP = INN
-*      step 0.3, 0.5, ... 1.3 V, one value a cycle; CSPB = CSNB = INP + 10 mV; Ron read 100 ns
-*      before P1D falls, both sides.
-*  XB  the reference switches (DP clocked): VREFP's bootstrapped TG and VREFN's lvt nfet, their
-*      reference pins stepped the same way; Ron read 100 ns before DP falls.
-*  XC  the plain lvt nfets of the top plates (P1 to VCM, P2 to the summing node), P1 and P2 held
-*      on: a DC sweep of their VCM and XP pins from 0.3 to 1.3 V.
-* Figures: ron_boot_max_kohm / ron_boot_min_kohm (input TGs, both sides, 0.3 to 1.3 V),
-* ron_refp_max_kohm (VREFP's TG, 0.3 to 1.3 V), ron_refn_max_kohm (VREFN's nfet, 0.3 to 0.7 V:
-* VREFN is 0.41 to 0.59 V over the corners), ron_vcm_kohm and ron_sum_kohm at VCM = VDD/2,
-* vcm_sw_vmax_v and sum_sw_vmax_v (highest voltage where they stay <= 50 kohm), the largest
-* voltage across any two terminals of the bootstrap devices except the bodies (vstress_max_v) and
-* the main switch's gate to its two sides (vgd_sw_max_v), and the average current that the three
-* clocked bootstraps (as in one int1_sw cycle: two input, one reference) draw from VDD
-* (idd_boot_na).
+Ansa ron_sw: int1_sw on-resistance
 .param vstart=1 tramp=1n
 .include host.spice
 .include ../cells/int1_sw.spice
-* gear: the trapezoidal rule rings at the kit inverters' sub-ns edges, which reads as false stress
+* Use gear: the trapezoidal rule rings at sub-ns edges and reads as false stress.
 .options method=gear
 
 XSUP vdd host_supply
-* ammeters on the switch cells' VDD pins
+* current meters
 VMA vdd vdda 0
 VMB vdd vddb 0
 VMC vdd vddc 0
@@ -31,8 +14,7 @@ VCMF cmf 0 {vdd/2}
 VRPF rpf 0 {vdd/2+vref/2}
 VRNF rnf 0 {vdd/2-vref/2}
 
-* Phases: pulse sources through two kit inverters each (PHB after one, PH after two).
-* P1D high from 50 ns to T/2 - 50 ns of each cycle; DP high from T/2 + 50 ns to T - 50 ns.
+* phases through kit inverters
 VP1D p1d0 0 pulse(0 {vdd} 50n 1n 1n {tclk/2-100n} {tclk})
 XI1 p1d0 0 0 vdd vdd p1db sky130_fd_sc_hd__inv_2
 XI2 p1db 0 0 vdd vdd p1d sky130_fd_sc_hd__inv_2
@@ -40,26 +22,24 @@ VDP dp0 0 pulse(0 {vdd} {tclk/2+50n} 1n 1n {tclk/2-100n} {tclk})
 XI3 dp0 0 0 vdd vdd dpb sky130_fd_sc_hd__inv_2
 XI4 dpb 0 0 vdd vdd dp sky130_fd_sc_hd__inv_2
 
-* The stepped voltage: 0.3 V for cycles 0 (warm-up) and 1, then 0.5, 0.7, 0.9, 1.1, 1.3 V,
-* changing at the cycle boundary (every switch under test is off then).
+* stepped voltage, changing while every switch is off
 VSTEP vst 0 pwl(0 0.3 {2*tclk} 0.3 {2*tclk+10n} 0.5 {3*tclk} 0.5 {3*tclk+10n} 0.7
 + {4*tclk} 0.7 {4*tclk+10n} 0.9 {5*tclk} 0.9 {5*tclk+10n} 1.1 {6*tclk} 1.1 {6*tclk+10n} 1.3)
 
-* XA: input TGs. INP = INN = vst, each bottom plate 10 mV above through a meter source.
+* XA: input TGs
 VTAP cspba vst 10m
 VTAN csnba vst 10m
 XA vdda 0 vst vst rpf rnf cmf cspba csnba csta cnta cmf cmf
 + vdd 0 p1d p1db 0 vdd 0 vdd 0 vdd 0 vdd int1_sw
-* (P1 held on so the top plates have a DC path to VCM; P2, P2D, DP, DN held off)
+* P1 held on for the top plates' DC path
 
-* XB: reference switches. VREFP = VREFN = vst; CSPB and CSNB 10 mV above them. DP clocked.
+* XB: reference switches
 VTBP cspbb vst 10m
 VTBN csnbb vst 10m
 XB vddb 0 cmf cmf vst vst cmf cspbb csnbb cstb cntb cmf cmf
 + vdd 0 0 vdd 0 vdd 0 vdd dp dpb 0 vdd int1_sw
 
-* XC: top-plate switches, P1 and P2 held on. VCM pin and XP pin both at vsw, through meters;
-* CSPT 10 mV above. The N side sits at vsw (no current).
+* XC: top-plate switches, P1 and P2 held on
 VSW vsw 0 {vdd/2}
 VMVC vcmc vsw 0
 VMXP xpc vsw 0
@@ -77,14 +57,13 @@ set num_threads=1
 dc vsw 0.3 1.3 0.005
 let rvcm = 0.01/abs(i(vmvc))/1e3
 let rsum = 0.01/abs(i(vmxp))/1e3
-* the sweep's point at VDD/2 (a point of the 5 mV grid at every corner), and the highest
-* voltage still at <= 50 kohm (Ron rises monotonically with the voltage here)
+* Ron at VDD/2 and the highest voltage at <= 50 kohm
 let nh = floor((v(vdd)[0]/2 - 0.3)/0.005 + 0.5)
 let r_vcm = rvcm[nh]
 let r_sum = rsum[nh]
 let vx_vcm = 0.3 + 0.005*(mean(rvcm le 50)*length(rvcm) - 1)
 let vx_sum = 0.3 + 0.005*(mean(rsum le 50)*length(rsum) - 1)
-* (kept as strings: the dc plot's vectors are out of reach once the transient runs)
+* Keep them as strings: the dc plot's vectors are out of reach once the transient runs.
 set s_rvcm = "$&r_vcm"
 set s_rsum = "$&r_sum"
 set s_vvcm = "$&vx_vcm"
@@ -95,8 +74,7 @@ let tc = 3.90625e-6
 let rb = vector(12)
 let rp = vector(6)
 let rn = vector(6)
-* Ron from the mean current over 50 ns ending 100 ns before the phase falls (no meas here: a
-* meas would print each step's current as a figure)
+* Average the current with let, not meas: a meas in a loop prints each step as a figure.
 let k = 1
 while k < 7
   let ta = k*tc + tc/2 - 100e-9
@@ -113,9 +91,9 @@ while k < 7
   let rn[k-1] = 0.01/abs(ibn)/1e3
   let k = k + 1
 end
-* VREFN's nfet at 0.3, 0.5, 0.7 V only (VREFN's range)
+* VREFN's nfet, 0.3 to 0.7 V only
 let rnlow = rn[0,2]
-* stress: every pair of terminals of the bootstrap devices (bodies aside), both instances
+* stress, every terminal pair but the bodies
 let s1 = abs(v(xa.xbip_g) - v(cspba))
 let s2 = abs(v(xa.xbip_g) - v(vst))
 let s3 = abs(v(xb.xbrp_g) - v(cspbb))
@@ -169,9 +147,7 @@ echo "vcm_sw_vmax_v = $s_vvcm"
 echo "sum_sw_vmax_v = $s_vsum"
 echo "vgd_sw_max_v = $&vgdmax"
 echo "vstress_max_v = $&smax"
-* current of the three clocked bootstraps (and the idle switches) from VDD, over cycle 3: the
-* charge (trapezoid on the simulator's own time steps) between the two sample points nearest the
-* cycle's ends, over the time between them
+* bootstrap current over cycle 3
 let qdd = integ(i(vma) + i(vmb))
 let n1 = mean(time lt 11.71875e-6)*length(time)
 let n2 = mean(time lt 15.625e-6)*length(time)

@@ -1,11 +1,4 @@
-Ansa start-up: the supply, references, bias mirror and clock driver ramp from 0 V in 10 us
-* Row: startup (cm_error_mv). The whole modulator, transistors, input at 0. The common-mode
-* feedback of both OTAs holds its operating point on capacitors only, so nothing but the supply
-* ramp sets it: the figure is the worst |output common mode - VCM| of ota1 and ota2 at the ends of
-* both phases of the 32nd clock cycle (20 ns before P1 and P2 end), where the outputs are used.
-* The common mode also dips for about 1 us after each phase edge, as the switched capacitors
-* connect (about -60 mV for ota1 and -95 mV for ota2 at tt); cm_kick_mv prints the worst of those
-* over the whole cycle for the datasheet, judged by no row.
+Ansa start-up from 0 V
 .param vstart=0 tramp=10u
 .include host.spice
 .include ../cells/ansa_mod.spice
@@ -19,15 +12,14 @@ XIN inp inn host_input uin=0
 XDUT vdd 0 inp inn vrefp vrefn vcm ibias clk dout ansa_mod
 CDOUT dout 0 50f
 
-* trtol 1: the comparator's regeneration integrated finely enough (benches/mod_common.spice)
+* trtol 1 for the comparator's regeneration (design note 22)
 .options trtol=1
 .tran {tclk/64} {tstop}
 .save v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vdd)
 .control
 set num_threads=1
 run
-* the 32nd cycle: CLK rises at tclk/4 + 31 tclk (the clock is 256 kHz, benches/host.spice);
-* P1 ends as CLK falls half a period later, P2 as CLK rises again
+* 32nd cycle, 20 ns before P1 and P2 end
 let tclk = 1/256e3
 let t_cyc31 = 31.25*tclk
 let t_end_p1 = 31.75*tclk - 20n

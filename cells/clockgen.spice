@@ -1,24 +1,11 @@
-* clockgen
-* Non-overlapping four phases for the modulator's switches. From CLK (256 kHz, 50 % duty): P1
-* high while CLK is high, P2 while CLK is low, each less the gaps;
-* P1D and P2D are P1 and P2 delayed by d on both edges; B outputs are the complements.
-* Cross-coupled NORs: N1 = NOR(CLKB, P2D), N2 = NOR(CLK, P1D), so a family rises only after the
-* other family's delayed phase has fallen. Each side then runs
-*   N -> gap stage (delays the rising edge only, by g) -> P, PB drivers
-*   P -> delay stage (delays both edges by d) -> PD, PDB drivers, PD fed back to the other NOR.
-* Sequence at CLK falling: P1 falls, d later P1D falls, g later P2 rises, d later P2D rises.
-* Delays come from long-L inverters whose load is the next long-L gate: delay ~ L^2 for the least
-* gate area (charge per cycle ~ W*L). The sizes give d, g of about 7 ns at ff_hot (>= 5 ns asked)
-* and 2d + g of 38 ns at ss_cold, 43 ns at ss_hot (<= 50 ns asked): the delays spread about 2x
-* from ff_hot to ss_hot.
-* Each inverter and NOR is written out as its transistors, named after the gate (XG11_N, XNOR1_PA).
+* clockgen: four-phase clock generator
 
 .subckt clockgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB
-* CLK complement for NOR1: minimum inverter, it drives one NOR input.
+* CLK inverter, drives one NOR input
 XICK_N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XICK_P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Cross-coupled NORs: minimum nfets in parallel, they drive only the gap stages' long gates;
-* series pfets at 0.84 um so the rise into that gate (about 20 fF) takes about 1 ns at ss_cold.
+* Cross-coupled NORs
+* Series pfets at 0.84 um: 1 ns rise into the gap stage's 20 fF gate at ss_cold.
 XNOR1_NA N1 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNOR1_NB N1 P2D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNOR1_PA nor1_m CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -28,24 +15,22 @@ XNOR2_NB N2 P1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XNOR2_PA nor2_m CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNOR2_PB N2 P1D nor2_m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ---- P1 family ----
-* Gap stage: G1's long nfet slows N1's rise into G1A falling; G2's long pfet slows G1B rising.
-* L = 7 (both): g = 7.3 ns at ff_hot, 12.9 ns at ss_cold; L = 6 left g only 0.7 ns above its
-* 5 ns floor at ff_hot. The falling edge passes the short devices and stays fast.
+* Gap stage, rising edge only
+* L = 7 gives g = 7.3 ns at ff_hot and 12.9 ns at ss_cold (design note 16).
 XG11_N G1A N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG11_P G1A N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG12_N G1B G1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG12_P G1B G1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Sharpener: L = 0.5 limits the crowbar current while G1B ramps; its load is one driver's gate.
+* Sharpener, L = 0.5 against crowbar current on the slow ramp
 XG13_N G1C G1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG13_P G1C G1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Output drivers for about 100 fF each: a 2 ns edge at ss_cold with nw = 0.42 um, pw = 0.84 um.
+* Drivers, 2 ns edge into 100 fF at ss_cold
 XDP1_N P1 G1C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP1_P P1 G1C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDP1B_N P1B P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP1B_P P1B P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Delay stage: two long-L inverters; D1, loaded by D2's long gate, sets d. D1's pfet is shorter
-* (L = 2 against the nfet's 4.5) for its lower mobility, so both edges take about the same d
-* (with L = 6 for both, P1D's fall took 28 ns against 15 ns for its rise at tt).
+* Delay stage, both edges
+* D1's pfet at L = 2 against the nfet's 4.5 evens the two edges (design note 15).
 XD11_N D1A P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD11_P D1A P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD12_N D1B D1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,7 +41,7 @@ XDP1D_N P1D D1C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XDP1D_P P1D D1C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDP1DB_N P1DB P1D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP1DB_P P1DB P1D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- P2 family: equal to the P1 family ----
+* ---- P2 family, as P1 ----
 XG21_N G2A N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG21_P G2A N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG22_N G2B G2A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

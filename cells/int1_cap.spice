@@ -1,17 +1,6 @@
-* int1_cap: the capacitors of the first integrator (architecture sections 1 and 4).
-*   Cs1 = 1.0 pF per side (5 units): top CSPT / CSNT (summing-node side), bottom CSPB / CSNB
-*   (the switched, driven side: input and references).
-*   Ci1 = 4.0 pF per side (20 units): top on the summing node XP / XN, bottom on the OTA output
-*   Y1P / Y1N (the driven side).
-*   a1 = Cs1 / Ci1 = 1/4 is a ratio of unit counts, so it holds to the units' matching.
-* Unit: sky130_fd_pr__cap_mim_m3_1, 10 x 10 um, about 0.2 pF (2 fF/um2 plus the edge), top plate
-* (first terminal, capm/met4) on the summing-node side, bottom plate (met3, the larger parasitic
-* to the substrate) on the driven side. 1 pF per side keeps kT/C at 1.5e-10 V2 in band
-* (architecture section 5); the unit size is the smallest whose edge share stays small.
-* Every unit is a separate instance (no m=), so each has its own mismatch draw.
-* Layout (later): a common-centroid array of the 50 units with a ring of dummy units around it;
-* the dummies come with the layout and are not in this netlist.
+* int1_cap: first integrator capacitors
 .subckt int1_cap CSPT CSPB CSNT CSNB XP Y1P XN Y1N VSS
+* One instance a unit, not m=, so each unit draws its own mismatch.
 * Cs1, P side: 5 units
 XCSP0 CSPT CSPB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCSP1 CSPT CSPB sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,13 +1,9 @@
-* int1_sw
-* Bootstrapped transmission gates on the input and VREFP (the plain gate is off from about 0.9 to
-* 1.2 V at ss_cold, R1), plain lvt nfets at VCM, VREFN and the summing nodes; sizes from ron_sw.
-* Each bootstrap (XBIP, XBIN, XBRP, XBRN) follows its source side: the input for the sampling
-* switches, the bottom plate for the reference switches. Its nodes are named after it (xbip_g).
-* Unused complements stay ports: the port list is the same for both switch cells.
+* int1_sw: first integrator switches
 
 .subckt int1_sw VDD VSS INP INN VREFP VREFN VCM CSPB CSNB CSPT CSNT XP XN
 + P1 P1B P1D P1DB P2 P2B P2D P2DB DP DPB DN DNB
-* input sampling, P1D: bootstrapped TGs, source side on the input (the bootstrap follows it)
+* Unused complements stay ports, so both switch cells share one port list.
+* input sampling, P1D
 * main switch, lvt at the L floor; Ron about 2 kohm over 0.3 to 1.3 V (ron_sw)
 XBIP_MS INP xbip_g CSPB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pfet half of the TG, same size; helps near the top of the range
@@ -44,8 +40,8 @@ XBIN_MN2 xbin_n P1D xbin_bt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 XBIN_MN1 xbin_n xbin_g xbin_bt VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBIN_MG2 xbin_g VDD xbin_gm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBIN_MG1 xbin_gm P1DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* VREFP, v = +1 (DP) on CSPB, v = -1 (DN) on CSNB: bootstrapped TGs (VREFP = VCM + 0.4 =
-* 1.21 V at ss_cold, where a plain TG is off); the bootstrap follows the bottom plate
+* VREFP, P2D: DP on CSPB, DN on CSNB
+* The bootstrap follows the bottom plate, not VREFP (design note 9).
 XBRP_MS CSPB xbrp_g VREFP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBRP_MP CSPB DPB VREFP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBRP_CB xbrp_ct xbrp_bt sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -70,22 +66,20 @@ XBRN_MN2 xbrn_n DN xbrn_bt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 XBRN_MN1 xbrn_n xbrn_g xbrn_bt VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBRN_MG2 xbrn_g VDD xbrn_gm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBRN_MG1 xbrn_gm DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* VREFN (0.41 V at ss_cold, Vgs = 1.2 V): plain lvt nfets, Ron about 1.1 kohm at ss_cold;
-* w = 2 so the reference path adds only about 1 ns to the 1 pF of Cs1 during integration.
+* VREFN, P2D: w = 2 adds about 1 ns to Cs1's settling
 XMRNN CSNB DP VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRNP CSPB DN VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* top plates to VCM, P1. At ss_cold VCM = 0.81 V leaves the lvt about 0.08 V of overdrive:
-* w = 6 gives Ron about 2 kohm at 0.81 V, still under 50 kohm up to about 0.95 V. L = 0.35,
-* not 0.5, for less channel charge (injection, signal-independent and matched P vs N).
-* bottom plates to VCM while P1 is up and P1D not yet: the input switch then closes onto a
-* plate at most 0.42 V away, so its boosted gate stays within 1.98 V of both sides (R12)
+* bottom-plate reset to VCM, P1 before P1D
+* It keeps the input switch's boosted gate within 1.98 V of both sides (design note 25).
 XMZP1 CSPB P1 ZP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMZP2 ZP P1DB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMZN1 CSNB P1 ZN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMZN2 ZN P1DB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* top plates to VCM, P1
+* VCM = 0.81 V at ss_cold leaves 0.08 V of overdrive: w = 6 for 2 kohm there.
 XMCP CSPT P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCN CSNT P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* top plates to the summing nodes, P2: they sit near VCM, so the same device as at VCM.
+* top plates to the summing nodes, P2, near VCM
 XMXP CSPT P2 XP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMXN CSNT P2 XN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends int1_sw

@@ -1,15 +1,11 @@
-* ota1
-* Folded cascode with switched-capacitor CMFB; sizing in doc/sizing.md.
-* CTRLF is the CMFB's output and CTRLG the sink gates: int1.spice joins them, and the AC bench
-* breaks the common-mode loop there.
+* ota1: first integrator OTA
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCM VBN VBNC VBP VBPC P1 P1B P2 P2B CTRLG CTRLF
+* CTRLF (CMFB output) and CTRLG (sink gates) are joined in int1.spice; ota1_ac breaks the loop there.
 * ---- amplifier core ----
-* Input pair: W/L = 48/1 (48 um^2 each, >= 40 um^2 for 1/f noise and offset); 1.25 uA each is
-* deep weak inversion (gm/Id 27 at tt, 23 at 85 C); the wide W keeps VGS near 0.51 V at ss_cold,
-* so the tail keeps about 0.3 V of VDS with the inputs at VCM = 0.81 V.
+* Input pair, 48 um^2 for 1/f noise and offset; wide W leaves the tail 0.3 V at ss_cold
 XM1 FN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XM2 FP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* Tail: 10 UN units -> 2.5 uA, gate on VBN.
+* Tail, 10 UN units, 2.5 uA
 XMTA TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTB TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTC TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -20,8 +16,7 @@ XMTG TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 p
 XMTH TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTI TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTJ TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pfet sources: 10 UP units per side -> 2.5 uA, equal to the tail: a fully steered
-* pair takes one side's whole source current and never more.
+* pfet sources, 10 UP units a side, equal to the tail so no branch starves
 XP1A FN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XP1B FN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XP1C FN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -42,8 +37,7 @@ XP2G FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=10 ad=0.232 as=0.232 pd=2.18
 XP2H FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XP2I FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XP2J FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=10 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* pfet cascodes: 5 UC unit(s) per side at 1.25 uA, the density of the bias cell's replica,
-* so the sources get the VSD that the bias cell sets; short L keeps the fold-node pole high.
+* pfet cascodes, 5 UC units a side at the bias replica's density
 XPC1A OUTN VBPC FN VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XPC1B OUTN VBPC FN VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XPC1C OUTN VBPC FN VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -54,7 +48,7 @@ XPC2B OUTP VBPC FP VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.
 XPC2C OUTP VBPC FP VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XPC2D OUTP VBPC FP VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XPC2E OUTP VBPC FP VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* nfet cascodes: 5 UC unit(s) per side, the bias replica's density: the sinks get its VDS.
+* nfet cascodes, 5 UC units a side
 XNC1A OUTN VBNC SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XNC1B OUTN VBNC SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XNC1C OUTN VBNC SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -65,8 +59,7 @@ XNC2B OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 p
 XNC2C OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XNC2D OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XNC2E OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* Sinks: 5 UN unit(s) per side -> 1.25 uA when CTRLG = VBN; long L for low 1/f noise and
-* high output resistance.
+* Sinks, 5 UN units a side, 1.25 uA at CTRLG = VBN
 XN1A SN CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XN1B SN CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XN1C SN CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -79,19 +72,14 @@ XN2D SP CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 p
 XN2E SP CTRLG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- switched-capacitor CMFB ----
-* Sense caps: 6 x 6 um MIM (about 80 fF) each, bottom plate on the driven output, top on CTRLF.
-* The sinks' gates (2 x 50 um^2) divide the CM signal by about 4: the CM loop keeps ample DC gain
-* and crosses unity well below the differential loop.
+* Sense caps, 80 fF; the sink gates divide the CM signal by about 4
 XCS1 CTRLF OUTP sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCS2 CTRLF OUTN sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Refresh caps: 4 x 4 um MIM (about 37 fF), about half the sense caps: the CM error falls by about
-* a third each clock cycle, and each P2 connection loads the outputs by only 37 fF.
+* Refresh caps, 37 fF, about half the sense caps
 XCR1 RT1 RB1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCR2 RT2 RB2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* Refresh switches: small transmission gates (lvt nfet 0.5/0.5, pfet 0.5/0.5): the caps are
-* tens of fF, so even the ss_cold Ron near VCM (hundreds of kohm) settles well within a phase,
-* and the minimum size keeps the charge injected onto CTRLF small.
-* P1: bottom plates to VCM, top plates to VBN.
+* Refresh switches, small for little charge on CTRLF
+* P1: bottoms to VCM, tops to VBN
 XS1N RB1 P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS1P RB1 P1B VCM VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS2N RT1 P1 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -100,7 +88,7 @@ XS3N RB2 P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd
 XS3P RB2 P1B VCM VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS4N RT2 P1 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS4P RT2 P1B VBN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* P2: refresh caps in parallel with the sense caps (bottom to the output, top to CTRLF).
+* P2: refresh caps across the sense caps
 XS5N RB1 P2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS5P RB1 P2B OUTP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS6N RT1 P2 CTRLF VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,1 +1,1 @@
-"""Ansa's own measurements: product code that turns bench data into the figures of the datasheet."""
+"""Datasheet measurements"""

@@ -1,10 +1,4 @@
-"""The modulator's bitstream, read from a bench's waveform file.
-
-The bench writes, with ngspice's wrdata on a uniform time grid, one time column and the columns
-v(clk), v(dout), v(vdd_ip), y1 and y2 (differential, volts) and the input in units of full scale.
-A bit is DOUT read at a fixed share of the clock period after each rising edge of CLK (DOUT is
-valid from 1 us after that edge until the next one) and compared with half the supply there.
-"""
+"""Modulator bitstream"""
 
 import numpy as np
 

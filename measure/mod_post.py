@@ -1,8 +1,4 @@
-"""Post step of the whole-modulator benches (mod_tt, mod_dc): the bitstream's mean error.
-
-Run by signoff after each run of the deck, in the project's root, with SIGNOFF_DIR the run's folder.
-Prints figures as 'name = number'. Exits non-zero, printing no figure, when the waveform is bad.
-"""
+"""Modulator bench post step"""
 
 import os
 import sys

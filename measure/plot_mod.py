@@ -1,7 +1,4 @@
-"""The main job's plot: the bitstream's running mean and both integrator outputs, from a mod_tt run.
-
-Usage: python3 -m measure.plot_mod RUN_FOLDER OUT.png  (RUN_FOLDER holds the run's mod_wave.dat)
-"""
+"""Modulator run plot"""
 
 import os
 import sys

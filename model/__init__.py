@@ -1,1 +1,1 @@
-"""Ansa's real-number model, its characterisation and its command benches."""
+"""Real-number model"""

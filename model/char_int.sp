@@ -1,15 +1,12 @@
-Ansa model characterisation: both integrators in a held step
-* u = 0 with v = +1 -1 -1 +1 for cycles 0 to 11 (y1 and y2 return every four cycles), then u = +1
-* and v = -1: the step cycle 12 has its P2 held for 4.5 clock periods, after which four more
-* cycles at v = -1 drive y1 into its swing.
+Ansa integrators in a held step
 .param vstart=1 tramp=1n
 .param uicm=0
 .include ../benches/host.spice
 .include ../benches/int_pair.spice
 .options reltol=1e-4 klu bypass=1
 
-.param tstep={tclk/4+12*tclk}
-.param tstop={tclk/4+21*tclk}
+.param tstep={tclk/4+16*tclk}
+.param tstop={tclk/4+25*tclk}
 
 XSUP vdd host_supply
 XREF vrefp vrefn vcm host_refs
@@ -27,11 +24,12 @@ VQ q0 0 pwl(0 0
 + {tclk/4+1*tclk+50n} 0 {tclk/4+1*tclk+52n} {vdd} {tclk/4+3*tclk+50n} {vdd} {tclk/4+3*tclk+52n} 0
 + {tclk/4+5*tclk+50n} 0 {tclk/4+5*tclk+52n} {vdd} {tclk/4+7*tclk+50n} {vdd} {tclk/4+7*tclk+52n} 0
 + {tclk/4+9*tclk+50n} 0 {tclk/4+9*tclk+52n} {vdd} {tclk/4+11*tclk+50n} {vdd} {tclk/4+11*tclk+52n} 0
++ {tclk/4+13*tclk+50n} 0 {tclk/4+13*tclk+52n} {vdd} {tclk/4+15*tclk+50n} {vdd} {tclk/4+15*tclk+52n} 0
 + {tstep+50n} 0 {tstep+52n} {vdd})
 XQA q0 0 0 vdd vdd q sky130_fd_sc_hd__inv_2
 XQB q 0 0 vdd vdd qb sky130_fd_sc_hd__inv_2
 
-* u steps to +1 in the P2 of cycle 11, while the input switches are open
+* u steps to +1 in the P2 of cycle 15, while the input switches are open
 XIN inp inn host_input_step u0=0 u1=1 tu={tstep-0.4*tclk} uicm={uicm}
 XC vdd inp inn vrefp vrefn vcm ib clkg q qb y1p y1n y2p y2n int_pair
 
@@ -44,11 +42,11 @@ run
 
 * times from the parameters above (tclk from benches/host.spice)
 let tclk = 1/256e3
-let tstep = tclk/4 + 12*tclk
+let tstep = tclk/4 + 16*tclk
 let t_end3 = tclk/4 + 4*tclk - 10n
 let t_before = tstep - 10n
 let t_final = tstep + 4.75*tclk - 10n
-let t_swing = tclk/4 + 21*tclk - 10n
+let t_swing = tclk/4 + 25*tclk - 10n
 let vhalf = v(vdd)[length(v(vdd))-1]/2
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
@@ -59,8 +57,8 @@ meas tran tp2fn when v(xc.p2)=$&vhalf fall=1 td=$&tp2dn
 let int_t = tp2fn - tp2dn
 echo "int_t = $&int_t"
 
-* y1 at the end of each hold cycle from 3 on (the common mode has settled)
-foreach k 3 4 5 6 7 8 9 10 11
+* y1 at the end of each hold cycle from 7 on, once the pattern has settled at ss_cold
+foreach k 7 8 9 10 11 12 13 14 15
   let tk = tclk/4 + ($k + 1)*tclk - 10n
   meas tran y1k$k find y1 at=$&tk
   let yk = y1k$k

@@ -1,7 +1,4 @@
-Ansa model characterisation: noise of int1's two phase networks
-* Static phases, as in benches/ota1_ac.sp: a bootstrap holds no charge in a static deck, so both
-* DP and DN are up and int1_sw's VREFP pin takes VREFN. DC closes through 1e9 H, which is open
-* above a few hertz. ngspice has no periodic noise analysis: these are estimates.
+Ansa int1 phase-network noise
 .param vstart=1 tramp=1n
 .include ../benches/host.spice
 .include ../cells/bias.spice
@@ -18,6 +15,7 @@ XBIAS VDD 0 IBIAS VBN VBNC VBP VBPC bias
 XIN INP INN host_input uin=0
 VH HI 0 {vdd}
 
+* Static phases as in ota1_ac. ngspice has no periodic noise analysis, so these are estimates.
 .subckt nz_copy VDD HI INP INN VREFN VCM VBN VBNC VBP VBPC XP XN OP ON CSPT CSPB CSNT CSNB CT
 + P1 P1B P1D P1DB P2 P2B P2D P2DB
 * the noise input in series with ota1's inverting input

@@ -1,4 +1,4 @@
-"""Ansa model characterisation"""
+"""Model characterisation"""
 import math
 import os
 import re
@@ -28,7 +28,7 @@ DECKS = {
     "ron_sw": ("benches/ron_sw.sp", ["ron_boot_max_kohm", "ron_vcm_kohm"]),
     "char_int": ("model/char_int.sp", [
         "int_t", "int1_start", "int1_final", "int2_start", "int2_final",
-        *(f"y1_end_{k}" for k in range(3, 12)),
+        *(f"y1_end_{k}" for k in range(7, 16)),
         "int1_jump_v", "int1_slew", "int1_tau", "int2_jump_v", "int2_slew", "int2_tau",
         "int1_swing", "int2_swing"]),
     "char_noise": ("model/char_noise.sp", ["band_in_rms", "p2_ci_rms", "p1_cs_rms"]),
@@ -142,13 +142,13 @@ def flicker_fit(path):
 
 def int1_steps(step, vref, gain):
     """a1, the constant step and the step of a change of the bit, by least squares over hold
-    cycles 4 to 11 (u = 0, v = +1 -1 -1 +1 ...) and the held step (u = +1, v = -1 after +1)."""
-    bits = [1, -1, -1, 1] * 3
+    cycles 8 to 15 (u = 0, v = +1 -1 -1 +1 ...) and the held step (u = +1, v = -1 after +1)."""
+    bits = [1, -1, -1, 1] * 4
     rows, values = [], []
-    for n in range(4, 12):
+    for n in range(8, 16):
         rows.append([-bits[n] * vref, 1.0, bits[n] - bits[n - 1]])
         values.append(step[f"y1_end_{n}"] - step[f"y1_end_{n - 1}"])
-    rows.append([2 * vref, 1.0, -1 - bits[11]])
+    rows.append([2 * vref, 1.0, -1 - bits[15]])
     values.append(step["int1_final"] - step["int1_start"])
     (a1_gain, step0, isi), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
     return a1_gain / gain, step0, isi

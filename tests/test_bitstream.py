@@ -1,4 +1,4 @@
-"""Tests of measure.bitstream: signals with a known answer, and bad input that must fail."""
+"""Bitstream tests"""
 
 import numpy as np
 import pytest

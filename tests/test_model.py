@@ -1,4 +1,4 @@
-"""Tests of the real-number model and its runner"""
+"""Model tests"""
 
 import math
 import subprocess

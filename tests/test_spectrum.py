@@ -1,4 +1,4 @@
-"""Tests of measure.spectrum"""
+"""Spectrum tests"""
 
 import subprocess
 import sys

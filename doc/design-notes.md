@@ -196,3 +196,59 @@ otherwise; "extracted" means ota1, int1_sw and int1_cap from their layouts.
      within 0.5 uV at every corner and crossing.
    Now: t_decide_ns 0.80 (tt) to 1.87 ns (ss, low RC), no errors (crossings and corners,
    2026-12-23).
+
+## The model, the decimator and the release
+Runs are `signoff sim signoff/ansa.toml BENCH --corner C` on 2026-12-24 unless a note says
+otherwise, with ota1, int1_sw and int1_cap extracted.
+
+36. **Timestep breakpoints through the comparator's decision (R17, R20).** A 25-cycle mod_dc run
+   at tt took 383 accepted and 131 rejected timepoints a cycle at 4.2 Newton iterations each,
+   0.61 ms an iteration, and 335 of the 383 points fell within 60 ns of a clock edge: the four
+   phase edges and the comparator after each CLK edge, about 40 points each. Leaving trtol at its
+   default cut the time to 0.44, with 34 decisions against the sign of y2 at up to 145 mV (tt).
+   Breakpoints (pulse sources that drive nothing) around the decision then force short steps
+   there:
+   - every 1 ns from 15 to 46 ns after CLK rises: 0.58 of the time at tt, no decision against y2
+     beyond 2.6 mV at tt, ss_cold and ss_hot, but 13 at up to 67 mV at ff_hot, where P1 rises
+     18.6 ns after CLK and the StrongARM decides within 1 ns;
+   - every 2 ns from 12 to 50 ns: 0.53, 12 against y2 at up to 64 mV at tt;
+   - every 0.25 ns from 16 to 26 ns and 1 ns to 46 ns: 53 against y2 at up to 164 mV at ff_hot,
+     so a finer grid alone does not make the decision right;
+   - trtol 2 with the 1 ns grid: one against y2 at 2.3 mV at ff_hot, slower than the grid below;
+   - kept: every 0.5 ns from 15 to 35 ns and every 1 ns to 46 ns, default trtol. No decision
+     against y2 beyond 2.2 mV at the four corners; mean_error equal to the deck before at every
+     corner; dc_error_fs 1.6e-5 to 4.1e-4 (before 3.5e-5 to 3.1e-4, row 0.02); supply current
+     7.515 against 7.533 uA at tt. Side by side with the deck before at ss_cold, one core each:
+     280 against 415 s (0.67).
+   The grid was found by trial, so the rows decisions_follow_y2 and decisions_follow_y2_mismatch
+   hold it: mod_post counts the decisions against the sign of y2, held 50 ns before the edge,
+   with |y2| above 20 mV.
+37. **The model's parameters come from five short block runs.** model/characterise.py runs, at
+   the corner, ota1_ac and ota2_ac (A0 of each OTA, ota1's offset), ron_sw (the input sampling
+   network's Ron), char_int (both integrators with real clocks, bias and DAC drive, v from the
+   bench) and char_noise (.noise of int1's two phase networks). char_int holds the step cycle's
+   P2 for 4.5 periods, so a slow OTA still gives its slew and tau; the tail fault (3 of 10 units)
+   gives 0.41 V/us and 190 ns against 1.35 V/us and 59 ns (tt), and sndr_model 36.3 dB.
+   - The transistors' one-cycle residual of int1 follows the change of the bit: in a model_agree
+     run at tt, r[n] was +0.50 mV after v went from -1 to +1 and +0.16 mV with v held at +1
+     (-0.52 and -0.17 mV the other way). The model carries it as int1_isi (v[n] - v[n-1]),
+     measured in char_int's hold cycles, where v follows +1 -1 -1 +1.
+   - At ss_cold y1 had not settled to its steady pattern until cycle 7 of the hold: a fit over
+     cycles 4 to 11 gave a1 = 0.2577 and a constant step of -6.7 mV. The hold now runs 16 cycles
+     and the fit takes cycles 8 to 15.
+   - Each characterisation takes about 1 CPU-min (tt, one core).
+38. **step_error_pct against the transistors' numerical floor (R5, R22), attempts.** model_agree
+   at tt; the step error is the rms of the model's one-cycle residual less the transistors', as a
+   share of the transistors' rms residual.
+   - Without a term for the change of the bit: 53.7 % (transistor run with the 1 ns breakpoint
+     grid of note 36).
+   - With int1_isi from char_int (note 37): 31.7 % against that run, 53.8 % against a run of the
+     kept grid. The transistors' residual itself differs between the two runs: a linear fit on
+     y1, u, v and the previous v gives coefficients of -0.18 and +0.02 mV/V on y1 and -0.18 and
+     -0.07 mV on the previous v, and leaves 0.11 mV rms unexplained in both. At reltol 1e-3 the
+     whole-modulator run does not resolve the residual to better than about 0.1 mV a cycle.
+   - The same deck at reltol 1e-4 (10 min at tt against 6): a linear fit leaves 0.017 mV, and the
+     same model parameters miss by 8.3 %, within the goal. int1_rms_error_pct 1.1 %.
+   CI keeps reltol 1e-3 for model_agree: at four corners reltol 1e-4 would add about 13 CPU-min,
+   some 6 min of the two-core CI, which is near its 100 min already. The goal stays on
+   signoff/pending with the CI figure.
