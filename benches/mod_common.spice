@@ -20,10 +20,11 @@ XDUT vdd_ip 0 inp inn vrefp vrefn vcm ibias clk dout ansa_mod
 CDOUT dout 0 50f
 
 .tran {tclk/32} {tstop}
-.options reltol=1e-3 klu bypass=1
+.options reltol=1e-3 trtol=2 klu bypass=1
 
 * Force timestep breakpoints through P1's rise and the decision, 15 to 46 ns after CLK rises.
-* Without them the StrongARM's regeneration took long steps and decided against y2 (design note 36).
+* Without them, or with trtol above 2, the StrongARM's regeneration took long steps and decided
+* against y2 (design note 36).
 VBK1 bk1 0 pulse(0 1 {tclk/4+15n} 0.5n 0.5n 0.5n {tclk})
 VBK2 bk2 0 pulse(0 1 {tclk/4+17n} 0.5n 0.5n 0.5n {tclk})
 VBK3 bk3 0 pulse(0 1 {tclk/4+19n} 0.5n 0.5n 0.5n {tclk})

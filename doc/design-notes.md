@@ -215,7 +215,7 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
    - every 0.25 ns from 16 to 26 ns and 1 ns to 46 ns: 53 against y2 at up to 164 mV at ff_hot,
      so a finer grid alone does not make the decision right;
    - trtol 2 with the 1 ns grid: one against y2 at 2.3 mV at ff_hot, slower than the grid below;
-   - kept: every 0.5 ns from 15 to 35 ns and every 1 ns to 46 ns, default trtol. No decision
+   - every 0.5 ns from 15 to 35 ns and every 1 ns to 46 ns, default trtol: no decision
      against y2 beyond 2.2 mV at the four corners; mean_error equal to the deck before at every
      corner; dc_error_fs 1.6e-5 to 4.1e-4 (before 3.5e-5 to 3.1e-4, row 0.02); supply current
      7.515 against 7.533 uA at tt. Side by side with the deck before at ss_cold, one core each:
@@ -223,6 +223,13 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
    The grid was found by trial, so the rows decisions_follow_y2 and decisions_follow_y2_mismatch
    hold it: mod_post counts the decisions against the sign of y2, held 50 ns before the edge,
    with |y2| above 20 mV.
+   - The first CI run with this deck (commit 7761726, 8 cores) failed decisions_follow_y2_mismatch:
+     four of the ten samples at tt had decisions against y2 beyond 20 mV, up to 28.6 mV in sample
+     4. The deck before (trtol 1, no grid) gave at most 13.1 mV in samples 4 and 8, so the
+     excess was the simulator's. Samples 4 and 8 again, side by side on a loaded machine: the
+     grid at trtol 2, at most 2.4 and 4.7 mV, 6.4 min; at trtol 3, 4.4 mV but 26.6 mV in sample
+     8, 5.9 min; the grid at 0.5 ns all the way to 46 ns at the default trtol, 30.2 and 28.9 mV,
+     4.7 min; the deck before, 14.5 min. Kept: the grid at trtol 2.
 37. **The model's parameters come from five short block runs.** model/characterise.py runs, at
    the corner, ota1_ac and ota2_ac (A0 of each OTA, ota1's offset), ron_sw (the input sampling
    network's Ron), char_int (both integrators with real clocks, bias and DAC drive, v from the
