@@ -31,7 +31,9 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - The folded cascode's sources and sinks dominate the noise.
      - high
      - Sources and sinks in strong inversion with long L; pair 48 um2 each.
-     - Sizes done; the .noise runs come with the model (signoff/pending: model-noise).
+     - char_noise (.noise of int1's two phase networks and ota1's input-referred density) sizes
+       the model's noise at each corner: about 160 uV rms a sample at int1's input, SNDR 81.0
+       to 82.5 dB (model_sndr). Closed.
    * - R4
      - The settling bench could pass a clipped trace.
      - high
@@ -42,7 +44,9 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - Closed-loop rms agreement is blind to the model's errors.
      - medium
      - step_error_pct under a goal of 10 %.
-     - model_agree (not built: signoff/pending).
+     - model_agree: int1_rms_error_pct 0.4 to 1.8 %; step_error_pct 34 to 54 % at reltol 1e-3,
+       8.3 % against a reltol 1e-4 run at tt (design note 38). Open: the goal is on
+       signoff/pending.
    * - R6
      - An ideal IBIAS hides a stacked-diode bias input.
      - medium
@@ -117,9 +121,11 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - CI would take about 140 min on two cores.
      - high
      - KLU and device bypass in the whole-modulator and settling decks, one instance a settling
-       case in place of a real and a held pair (0.42 of the time), the decks' tolerances kept:
-       looser charge or truncation tolerances, and gear, gave comparator decisions against the
-       sign of y2 (design notes 33, 34). CI runs one ngspice a core that it may use.
+       case in place of a real and a held pair (0.42 of the time); looser charge or truncation
+       tolerances, and gear, gave comparator decisions against the sign of y2 (design notes 33,
+       34). Timestep breakpoints through the comparator's decision with trtol 2 in the
+       whole-modulator deck, held by the rows decisions_follow_y2 (design note 36). CI runs one
+       ngspice a core that it may use.
      - CI time on two and eight cores in the README. The per-run aims (4 and 3 CPU-min) are not
        met: signoff/pending ci-time.
    * - R18
@@ -141,13 +147,16 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - Faults planted on a drawn cell's schematic stop working once it has a layout.
      - high
      - The CMFB fault patches the schematic and the layout script together, with build = "make
-       layout"; the layout fault leaves one Ci1 unit open.
+       layout"; the layout fault leaves one Ci1 unit open; the tail fault (3 of 10 units) patches
+       both too and is aimed at sndr_model, whose slew and tau come from a phase held 4.5
+       periods.
      - The faults check of both configurations.
    * - R22
      - The agreement figures cannot tell the model from an ideal one.
      - high
-     - step_error_pct compares one-cycle residuals.
-     - model_agree (not built: signoff/pending).
+     - step_error_pct compares one-cycle residuals; the model carries int1's offset, constant
+       charge injection and the step that follows a change of the bit, all from char_int.
+     - As R5.
    * - C1
      - Only one row would be judged on the extracted integrator.
      - high

@@ -79,13 +79,26 @@ def unquantised_error(bits, y1_start, y1_end, u, a1, vref, settle, count):
     return mean + (y1_end - y1_start) / (a1 * vref * count) - u
 
 
+def decision_threshold(bits, y2, span=0.06, step=1e-4):
+    """The comparator's own threshold on y2: the level that the fewest decisions go against,
+    the one nearest 0 V among equals, searched over +/-span volts."""
+    bits, y2 = np.asarray(bits), np.asarray(y2, float)
+    levels = np.arange(-span, span + step / 2, step)
+    against = [np.sum(np.where(y2 >= level, 1, -1) != bits) for level in levels]
+    fewest = np.flatnonzero(np.asarray(against) == min(against))
+    return float(levels[fewest[np.argmin(np.abs(levels[fewest]))]])
+
+
 def decisions_against(bits, y2, settle, count, threshold):
-    """Decisions in the window that went against the sign of y2 held before their clock edge:
-    how many with |y2| above threshold (volts), and the largest |y2| of any such decision."""
+    """Decisions in the window against y2 held before their clock edge, measured from the
+    comparator's own threshold so that its offset is not counted: how many lie more than
+    threshold (volts) from it, the largest such distance of any, and the threshold."""
     bits, y2 = np.asarray(bits), np.asarray(y2, float)
     if len(bits) < settle + count or len(y2) < settle + count:
         raise BadWaveform(f"{min(len(bits), len(y2))} decisions, {settle + count} needed")
     window = slice(settle, settle + count)
-    against = np.sign(y2[window]) != bits[window]
-    largest = float(np.max(np.abs(y2[window][against]))) if np.any(against) else 0.0
-    return int(np.sum(against & (np.abs(y2[window]) > threshold))), largest
+    level = decision_threshold(bits[window], y2[window])
+    distance = y2[window] - level
+    against = np.where(distance >= 0, 1, -1) != bits[window]
+    largest = float(np.max(np.abs(distance[against]))) if np.any(against) else 0.0
+    return int(np.sum(against & (np.abs(distance) > threshold))), largest, level

@@ -12,7 +12,7 @@ SETTLE, COUNT = 32, 256
 A1 = 0.25
 # y1 is read this long before CLK rises, at the end of the integration phase
 BEFORE_EDGE = 50e-9
-# a decision against y2 beyond this is the simulator's, not the comparator's offset
+# a decision more than this from the comparator's own threshold is the simulator's
 AGAINST_Y2 = 0.02
 
 
@@ -34,7 +34,7 @@ def main():
         dc_error = unquantised_error(bits, y1_start, y1_end, u, A1, float(vref), SETTLE, COUNT)
         window = (wave["time"] >= bounds[0]) & (wave["time"] <= bounds[1])
         y2_held = held_value(wave, "y2", edges[:len(bits)] - BEFORE_EDGE)
-        against, largest = decisions_against(bits, y2_held, SETTLE, COUNT, AGAINST_Y2)
+        against, largest, level = decisions_against(bits, y2_held, SETTLE, COUNT, AGAINST_Y2)
     except BadWaveform as error:
         print(f"mod_post: {error}", file=sys.stderr)
         return 1
@@ -49,6 +49,7 @@ def main():
     print(f"y2_peak_v = {np.max(np.abs(wave['y2'][window])):.6g}")
     print(f"against_y2_count = {against}")
     print(f"against_y2_max_mv = {1e3 * largest:.4g}")
+    print(f"decision_threshold_mv = {1e3 * level:.4g}")
     return 0
 
 

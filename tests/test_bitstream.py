@@ -158,17 +158,30 @@ def test_missing_y1_column_fails():
         held_value(wave, "y1", [1e-6])
 
 
-def test_decisions_against_y2_counts_beyond_the_threshold():
-    y2 = np.array([0.1, -0.1, 0.03, -0.005, 0.2, -0.2])
-    bits = np.array([1, -1, -1, 1, 1, -1])
-    count, largest = decisions_against(bits, y2, 1, 5, 0.02)
+def test_decisions_against_y2_counts_one_outlier():
+    y2 = np.linspace(-0.05, 0.05, 101)
+    bits = np.where(y2 >= 0, 1, -1)
+    bits[90] = -1
+    count, largest, level = decisions_against(bits, y2, 0, 101, 0.02)
     assert count == 1
-    assert largest == pytest.approx(0.03)
+    assert largest == pytest.approx(0.04, abs=2e-4)
+    assert abs(level) < 2e-4
+
+
+def test_an_offset_comparator_is_not_counted():
+    y2 = np.linspace(-0.05, 0.05, 101)
+    bits = np.where(y2 >= 0.015, 1, -1)
+    count, largest, level = decisions_against(bits, y2, 0, 101, 0.02)
+    assert count == 0
+    assert 0.014 <= level <= 0.0151
+    assert largest < 0.002
 
 
 def test_decisions_against_y2_none():
     y2 = np.array([0.1, -0.1, 0.3])
-    assert decisions_against(np.array([1, -1, 1]), y2, 0, 3, 0.02) == (0, 0.0)
+    count, largest, level = decisions_against(np.array([1, -1, 1]), y2, 0, 3, 0.02)
+    assert (count, largest) == (0, 0.0)
+    assert abs(level) < 1e-9
 
 
 def test_decisions_against_y2_too_few_fail():

@@ -230,6 +230,16 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
      grid at trtol 2, at most 2.4 and 4.7 mV, 6.4 min; at trtol 3, 4.4 mV but 26.6 mV in sample
      8, 5.9 min; the grid at 0.5 ns all the way to 46 ns at the default trtol, 30.2 and 28.9 mV,
      4.7 min; the deck before, 14.5 min. Kept: the grid at trtol 2.
+   - The next CI run (commit f2831ed, 8 cores) failed the mismatch row again in sample 6, by two
+     decisions at 20.3 and 22.4 mV. All eleven of that sample's decisions against y2 lay on one
+     side (-22.4 to -1.9 mV): the comparator's own offset from mismatch, not the simulator. The
+     figure is now taken from the comparator's threshold in that run (the level on y2 that the
+     fewest decisions go against, printed as decision_threshold_mv), and counts the decisions
+     more than 20 mV from it. On the runs kept from before: the default trtol fails it in four
+     of the ten samples (up to 45.5 mV, sample 4), trtol 3 in sample 8 (44.2 mV), the 0.5 ns
+     grid to 46 ns in sample 4 (38.8 mV), the deck before in sample 4 (two at up to 21.3 mV);
+     the grid at trtol 2 passes every sample and corner (at most 9.5 mV), with thresholds from
+     -15.5 to +13.8 mV.
 37. **The model's parameters come from five short block runs.** model/characterise.py runs, at
    the corner, ota1_ac and ota2_ac (A0 of each OTA, ota1's offset), ron_sw (the input sampling
    network's Ron), char_int (both integrators with real clocks, bias and DAC drive, v from the
