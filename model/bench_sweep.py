@@ -30,7 +30,7 @@ def main():
         rows.append((level, result.sndr_db))
         print(f"level {level} dBFS: SNDR {result.sndr_db:.2f} dB")
         if level == -6:
-            np.savetxt(folder / "trace.txt", np.column_stack([trace[k] for k in run_model.COLUMNS]),
+            np.savetxt(folder / "trace.txt", np.column_stack([trace[k][WARMUP:] for k in run_model.COLUMNS]),
                        header=" ".join(run_model.COLUMNS), comments="", fmt="%.10g")
     np.savetxt(folder / "sweep.txt", rows, header="level_dbfs sndr_db", comments="", fmt="%.4f")
 
