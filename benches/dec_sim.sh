@@ -24,7 +24,7 @@ mkdir -p "$work"
 
 # Compile
 echo "compiling $bench"
-iverilog -g2012 -Wall -o "$work/$bench.vvp" -s "$bench" "${sources[@]}"
+iverilog -g2012 -Wall -I benches -o "$work/$bench.vvp" -s "$bench" "${sources[@]}"
 
 # Run
 echo "running $bench"
