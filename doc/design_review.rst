@@ -126,8 +126,9 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
        34). Timestep breakpoints through the comparator's decision with trtol 2 in the
        whole-modulator deck, held by the rows decisions_follow_y2 (design note 36). CI runs one
        ngspice a core that it may use.
-     - CI time on two and eight cores in the README. The per-run aims (4 and 3 CPU-min) are not
-       met: signoff/pending ci-time.
+     - CI time on two and eight cores in the README. Open: with the model's runs and the
+       decimator, CI takes 125 min on two cores, over its 120 min limit, and about 34 min on eight; the per-run aims
+       (4 and 3 CPU-min) are not met (signoff/pending ci-time, design note 39).
    * - R18
      - "Any two terminals" cannot be met by a bootstrapped gate.
      - high

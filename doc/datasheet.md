@@ -1,85 +1,222 @@
 # Ansa datasheet
 
-Second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 for a
-microcontroller's housekeeping ADC. The first integrator (ota1, int1_sw, int1_cap) is drawn, and
-every figure of it here is from its extracted layout unless marked schematic; the rest of the
-modulator is schematic (kit transistors and MIM capacitors, junction areas on every MOSFET,
-estimated wire loads between blocks). Each figure names the run that made it. Nothing here is
-from the real-number model yet.
+Ansa is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator on
+SKY130, with a sinc3 decimator by 128, for a microcontroller's housekeeping ADC. It converts a
+differential input within a 20 Hz to 1 kHz band at a 256 kHz clock (OSR 128) and draws 7.5 uA
+from 1.8 V. The first integrator (ota1, int1_sw and int1_cap) is drawn and simulated from its
+extracted layout; the rest of the modulator is a schematic of kit transistors and MIM capacitors.
+The SNDR comes from a real-number model whose parameters are measured on the transistors at each
+corner. Each figure below names the run that made it and says what was simulated: model,
+schematic, extracted (the first integrator from its layout, the rest schematic) or logic.
 
-## Operating conditions and ports
+## Ports and operating conditions
 
-| item | value |
+The modulator is `ansa_mod` (cells/ansa_mod.spice):
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | in | differential input, u = (INP - INN)/(VREFP - VREFN) |
+| VREFP, VREFN | in | VCM + 0.4 V and VCM - 0.4 V from the host |
+| VCM | in | VDD/2 from the host |
+| IBIAS | in | sinks 0.5 uA |
+| CLK | in | 256 kHz, 50 % duty |
+| DOUT | out | the bit v (1 for +1), valid from 1 us after CLK rises until the next rise |
+
+| condition | value |
 |---|---|
-| supply | 1.62 to 1.98 V, -40 to 85 C |
-| clock | 256 kHz, 50 % duty (CLK) |
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| clock | 256 kHz, 50 % duty |
 | band, OSR | 20 Hz to 1 kHz, 128 |
-| full scale | VREFP - VREFN = 0.8 V differential, VREFP/VREFN = VCM +/- 0.4 V from the host |
-| VCM | VDD/2 from the host |
-| input | u = (INP - INN)/0.8 V; common mode (INP + INN)/2 within VCM +/- 0.1 V (see below) |
-| bias | IBIAS sinks 0.5 uA; compliance from its diode voltage (0.71 to 0.80 V, bias_op) up to VDD - 0.35 V |
-| output | DOUT = v, valid from 1 us after CLK rises until the next rise |
+| full scale | VREFP - VREFN = 0.8 V differential |
+| input common mode | (INP + INN)/2 within VCM +/- 0.1 V |
+| stable input | \|u\| up to 0.75 FS (the settling and stress benches run there) |
+| IBIAS compliance | from its diode voltage (0.71 to 0.80 V, bias_op) up to VDD - 0.35 V |
 
-Input common mode: Cs1 samples the input against VCM and then moves to references centred on VCM,
-so ota1's summing nodes settle at 2 VCM - (INP + INN)/2; the nfet input pair's tail headroom (0.30 V
-against a 0.22 V VDSAT at ss_cold with the inputs at VCM) and the summing-node switches (Ron under
-50 kohm up to 0.95 V at ss_cold) bound it. The stated range, VCM +/- 0.1 V, is held by the rows
-dc_mean_input_cm and int1_settling_input_cm. A single-ended source (INN at VCM) is outside it for
-|u| > 0.25 and needs the host's buffer to centre the input.
+The decimator is `sinc3` (rtl/sinc3.sv), synthesised separately in the host's logic:
+
+| port | direction | description |
+|---|---|---|
+| clk | in | CLK, 256 kHz |
+| reset | in | synchronous, active high |
+| dout | in | DOUT from the modulator (1 is +1, 0 is -1) |
+| data[21:0] | out | word, two's complement, 2 kHz |
+| valid | out | high for one CLK cycle after each new word |
+
+## How to drive it
+
+**Reference and common mode.** Drive VREFP, VREFN and VCM from low-impedance buffers (the benches
+use 200 ohm). The DAC and the input share Cs1, so the full scale is exactly VREFP - VREFN. Each
+reference switch draws a charge that depends on the bit; a change of the bit leaves a step of
+about 0.2 mV on y1 (int1_isi below), which the loop shapes like the quantisation noise.
+
+**Bias.** IBIAS must sink 0.5 uA from a current source that stays in compliance down to the bias
+cell's diode voltage, such as a pfet mirror of the host (every bench uses one of kit transistors).
+The bias cell has no self-biased loop, so the modulator is off while IBIAS is off.
+
+**Clock.** CLK is a 256 kHz square wave with 50 % duty. The clock generator derives the
+non-overlapping phases P1, P1D, P2 and P2D from it; the charge transfer lasts from P2D rising to P2
+falling, 1.91 to 1.94 us at every corner and crossing.
+
+**Input.** Cs1 (1 pF a side) samples the input from the host's source; the benches drive it through
+10 kohm a side with 2 pF of pin capacitance, and it settles well within the sampling phase. Keep the
+input common mode within VCM +/- 0.1 V: Cs1 samples the input against VCM, so ota1's summing nodes
+settle at 2 VCM - (INP + INN)/2, and the input pair's tail headroom and the summing-node switches
+bound it. A single-ended source (INN at VCM) is outside that range for \|u\| > 0.25 and needs the
+host's buffer to centre the input. The loop is stable for \|u\| up to 0.75 FS.
+
+**Output.** DOUT changes within 1 us after CLK rises and holds until the next rise. Sample it on
+the falling edge of CLK, as the decimator does. A 50 fF load was simulated.
+
+**Decimator.** data/2^21 is the sinc3-weighted mean of the bits in full-scale units (DC gain 1).
+Words run from -2^21 to 2^21 - 1 and are even; the only input that would give +2^21 (382 ones in a
+row) is clipped to 2^21 - 1. After reset the first valid word comes on the 384th rising edge of
+CLK and then every 128 edges; the group delay is 194.5 CLK cycles (760 us). The response falls to
+-0.98 dB at 300 Hz and -11.8 dB at 1 kHz, so correct the droop in the host's filter if you need a
+flat band.
 
 ## Results
 
-From the CI run of commit e87e0b8 on a clean clone (`bash .ci/run` with an empty HOME,
-2026-12-24, 8 cores, 1551 s). `signoff run signoff/ansa.toml` ended SIGNOFF OPEN (not signed off):
-15 of 24 spec items met, every failing item on `signoff/pending`, the planted CMFB fault caught.
-`signoff run signoff/int1.toml` ended SIGNOFF PASS: DRC, LVS and extraction of ota1, int1_sw and
-int1_cap, both rows met at every corner on the extracted cells, the planted layout fault caught.
-Only SIGNOFF PASS is signed off. The CI runs of commit f427afd on two cores and of e6ad989 on eight
-gave the same figures in every row (their benches differ from e87e0b8's in comp, which no row
-runs, and in how ota2_ac includes int2's wiring).
-
-ota1, int1_sw and int1_cap are simulated from their extracted layouts in both configurations
-(signoff's notes list every other cell as simulated from its SPICE netlist). So the ota1 rows,
-int1_settling and every whole-modulator row below include the extracted first integrator; the
-other blocks are schematic.
+From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)) on a clean clone, `bash .ci/run` with an empty HOME. `signoff run
+signoff/ansa.toml` ended SIGNOFF OPEN ansa: 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt, and `signoff run signoff/int1.toml` ended SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals.
+Only SIGNOFF PASS is signed off. The last column says what was simulated: extracted (ota1,
+int1_sw and int1_cap from their layouts, the rest schematic), schematic, model (parameters
+measured on the extracted first integrator at that corner), or logic.
 
 Whole modulator (`signoff/ansa.toml`):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Limit | Worst | Unit | Where | Range | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.3052 | dB | ff_hot | 76.305 | 79.837 | met |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.5728 | deg | ff_hot | 78.573 | 81.097 | met |
-| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.25654 | us | ss_hot | 0.95553 | 1.2565 | met |
-| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.2276 | deg | ff_hot | 74.228 | 76.911 | met |
-| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.5485 | deg | ff_hot | 90.549 | 94.096 | met |
-| Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.4928 | deg | ff_hot | 81.493 | 83.617 | met |
-| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.7195 | mV | ff_hot | 6.0974 | 23.72 | met |
-| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | 0 | met |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | ff_hot | 0.003125 | 0.0046875 | met |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.0109375 | FS | tt sample 10 | 0.003125 | 0.010937 | met |
-| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.53319 | uA | tt | 7.53319 | 7.53319 | met |
-| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.53319 | uA | tt | 7.53319 | 7.53319 | met (stretch) |
-| SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 |  | dB |  |  |  | not measured |
-| Stretch: SNDR of 84 dB from the model | at least 84 |  | dB |  |  |  | not measured (stretch) |
-| The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 |  | % |  |  |  | not measured |
-| Self-checking decimator bench around the modulator model: failures | at most 0 |  | count |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  | count |  |  |  | not measured |
-| Decimator through the kit's stock OpenROAD flow: routing violations | at most 0 |  | count |  |  |  | not measured |
-| Decimator setup slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Decimator hold slack at the slow and the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.003125 | FS | ss_cold uicm=-0.1 | 0.003125 | 0.003125 | met |
-| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.43626 | us | ss_cold uicm=0.1 | 1.1318 | 1.4363 | met |
-| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.30686 | V | ff_hot | 1.7963 | 2.3069 | missed |
-| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1588 | V | ss_cold vdd=1.98 | 2.1588 | 2.1588 | missed |
-| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.000309948 | FS | ff_hot | 3.4973e-05 | 0.00030995 | met |
-| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.00373331 | FS | tt sample 4 | 0.00058855 | 0.0037333 | met |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 to 79.837 | met | extracted |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 to 81.097 | met | extracted |
+| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.2565 | us | ss_hot | 0.95553 to 1.2565 | met | extracted |
+| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.228 | deg | ff_hot | 74.228 to 76.911 | met | schematic |
+| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.549 | deg | ff_hot | 90.549 to 94.096 | met | extracted |
+| Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.493 | deg | ff_hot | 81.493 to 83.617 | met | schematic |
+| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.72 | mV | ff_hot | 6.0974 to 23.72 | met | extracted |
+| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | met | extracted |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | tt | 0.003125 to 0.0046875 | met | extracted |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.010937 | FS | tt sample 10 | 0.003125 to 0.010937 | met | extracted |
+| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.5315 | uA | tt | 7.5315 | met | extracted |
+| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.5315 | uA | tt | 7.5315 | met (stretch) | extracted |
+| SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 | 80.98 | dB | ff_hot | 80.98 to 82.47 | met | model |
+| Stretch: SNDR of 84 dB from the model | at least 84 | 80.98 | dB | ff_hot | 80.98 to 82.47 | missed (stretch) | model |
+| The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 | 0.859 | % | ff_hot | 0.118 to 0.859 | met | model and extracted |
+| Self-checking decimator bench around the modulator model: failures | at most 0 | 0 | count | tt | 0 | met | logic |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | met | logic |
+| Decimator through the kit's stock OpenROAD flow: routing violations | at most 0 | 0 | count | tt | 0 | met | logic |
+| Decimator setup slack at the slow and the fast corner with a 5% derate | at least 0 | 953.12 | ns | tt | 953.12 | met | logic |
+| Decimator hold slack at the slow and the fast corner with a 5% derate | at least 0 | 0.27191 | ns | tt | 0.27191 | met | logic |
+| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.0046875 | FS | ss_cold uicm=0.1 | 0.003125 to 0.0046875 | met | extracted |
+| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.4363 | us | ss_cold uicm=0.1 | 1.1318 to 1.4363 | met | extracted |
+| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.3069 | V | ff_hot | 1.7963 to 2.3069 | missed | extracted |
+| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1588 | V | ss_cold vdd=1.98 | 2.1588 | missed | extracted |
+| Comparator decisions against y2 held before the clock edge, more than 20 mV from the comparator's own threshold, over the 256 measured cycles at +0.3 FS, at every corner | at most 0 | 0 | count | tt | 0 | met | extracted |
+| Comparator decisions against y2 more than 20 mV from the comparator's own threshold, in every mismatch sample | at most 0 | 0 | count | tt sample 1 | 0 | met | extracted |
+| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.00046549 | FS | tt | 8.2264e-07 to 0.00046549 | met | extracted |
+| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.0038645 | FS | tt sample 4 | 0.00042181 to 0.0038645 | met | extracted |
+| The model's one-cycle residual of int1, fed the transistors' own y1, u and v, against the transistors' residual, as a share of its rms, at every corner | at most 10 | 42.54 | % | tt | 13.61 to 42.54 | missed (stretch) | model and extracted |
 
-Drawn first integrator, extracted (`signoff/int1.toml`):
+Drawn first integrator (`signoff/int1.toml`):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Limit | Worst | Unit | Where | Range | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 | 79.837 | met |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 | 81.097 | met |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 to 79.837 | met | extracted |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 to 81.097 | met | extracted |
+
+The rows missed are on `signoff/pending` with their reasons: the bootstrap stress at 1.98 V of
+supply (design note 25). The goal on the model's one-cycle residual, bounded at 10 % through the
+stretch row model_step_error, is missed in CI's reltol 1e-3 runs and met at reltol 1e-4 (design
+note 38).
+
+## Curves
+
+![model output spectrum at ff_hot](img/model_spectrum.png)
+
+The model's output spectrum for a -6 dBFS tone at 300.8 Hz (bin 77 of 65,536 samples, Hann
+window) at ff_hot, the corner of the lowest SNDR. Model, parameters from the extracted first
+integrator and the schematic rest at that corner (`make sweep`, 2026-12-24, the model and
+characterisation of the CI run below).
+
+![model SNDR against input level at ff_hot](img/model_sweep.png)
+
+SNDR against input level from the same run: peak 80.5 dB at -6 dBFS, dynamic range 87.8 dB (the
+input level where the SNDR line of the low levels reaches 0 dB), overload from about -2 dBFS.
+Model. The sweep's -6 dBFS tone is 0.501 FS against model_sndr's 0.500 FS; that alone moves the
+bitstream's pattern and the SNDR by 0.5 dB (80.45 against 80.98 dB), a measure of the spread of
+one 65,536-sample run.
+
+![int1 settling at ss_hot](img/int1_settle.png)
+
+int1's full-scale step at ss_hot, the slowest corner: y1 reaches the 0.1 % band 1.257 us after
+P2D rises, against 1.9 us of charge transfer. Extracted (`make plots`, int1_settle at ss_hot,
+2026-12-24).
+
+![ota1 loop gain and phase at tt](img/ota1_loop.png)
+![ota2 loop gain and phase at tt](img/ota2_loop.png)
+
+Loop gain and phase of ota1 (extracted, with int1's cells and int2's as load) and ota2 (schematic)
+at tt, both phases; the lower phase margin is the hold phase p1 (79.1 and 75.1 degrees).
+`make plots` (ota1_ac and ota2_ac at tt, 2026-12-24).
+
+![bitstream running mean and integrator outputs at tt](img/mod_tt.png)
+
+The bitstream's running mean from cycle 32 for a DC input of -0.5 FS, and both integrators'
+outputs, at tt. Extracted (`make run`).
+
+## The real-number model
+
+`model/ansa_model.sv` is a real-number SystemVerilog model in Icarus, one module a block, after
+"Behavioural modelling of a second-order switched-capacitor sigma-delta modulator" (chapter 5).
+Each integrator settles from the output's jump at P2D, slews at the measured rate and then settles
+exponentially with the measured tau; its leak follows from A0 and the cap ratio, and settled
+values are clipped at the measured swing. The model adds int1's offset, constant charge injection
+and the step that follows a change of the bit, kT/C and ota1's thermal and 1/f noise as seeded
+sequences (estimates from `.noise`, because ngspice has no periodic noise analysis), 1 ns rms of
+clock jitter on the input sample (an assumption about the host's clock), and the comparator's
+offset (0 at the corners, which carry no mismatch).
+
+`model/characterise.py` measures the parameters afresh at each corner for every model bench, from
+ota1_ac, ota2_ac, ron_sw and two short decks of its own (doc/benches.md). From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min))
+(model_sndr's characterisation; extracted first integrator, schematic rest):
+
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| a1 | 0.24994 | 0.24983 | 0.24987 | 0.24996 |
+| ota1 A0 (dB) | 79.8 | 78.8 | 77.2 | 76.3 |
+| int1 tau (ns) | 59 | 59 | 79 | 61 |
+| int1 slew (V/us) | 1.38 | 1.03 | 1.21 | 1.82 |
+| int1 jump / ideal step | -1.60 | -1.42 | -1.57 | -1.77 |
+| int1 swing (V) | 1.73 | 1.55 | 1.54 | 1.87 |
+| int1 step at a bit change (mV) | 0.23 | 0.16 | 0.17 | 0.26 |
+| int2 tau (ns) / slew (V/us) | 153 / 0.79 | 153 / 0.72 | 208 / 0.68 | 151 / 0.87 |
+| white noise at int1 input (uV rms a sample) | 160 | 122 | 163 | 193 |
+| ota1 1/f, kf (V^2) | 9.7e-12 | 7.6e-12 | 1.3e-11 | 1.2e-11 |
+| sndr_db / without noise (dB) | 81.50 / 83.89 | 82.47 / 84.04 | 82.20 / 83.52 | 80.98 / 83.49 |
+
+At every corner the SNDR without noise is 83.5 to 84.0 dB against the ideal loop's 84.7 dB, so
+the transistors' settling, leak and charge errors cost under 1.2 dB, and the noise, about 160 uV
+rms a sample at int1's input, sets the SNDR (model_sndr prints both).
+
+The model's one-cycle update agrees with the transistors' to 8.3 % of the transistors' residual when
+the whole-modulator run is made at reltol 1e-4 (design note 38); at the reltol 1e-3 of CI the
+transistors' residual is not resolved well enough to show it (signoff/pending).
+
+## Decimator results
+
+The decimator was checked in Icarus against a direct convolution with the sinc3 kernel over 600
+words of the model's bitstream, and under reset asserted at the start and six times mid-stream.
+The stock OpenROAD flow (sky130hd, slow and fast corners loaded together, 5 % derate, 3906 ns
+clock) gives, in the CI run:
+
+| figure | value |
+|---|---|
+| routing violations | 0 |
+| setup slack, worse corner (ns) | 953.12 |
+| hold slack, worse corner (ns) | 0.27191 |
+| core area (um^2) | 24,964 |
+| cells | 1,435, of which 165 are flip-flops |
 
 ## Block figures (design benches, `signoff sim signoff/ansa.toml BENCH --corner C`)
 
@@ -177,9 +314,9 @@ value: the full-scale step (u = +1, y1 from 0 to +0.4 V), the mid-rail step (u =
 the loop's worst reachable state (y1 = 0.38 FS, u = 0.75 FS, v = -1, a 0.35 V step ending at 0.65 V
 differential, from a difference-equation run, design note 31). The row takes the slowest of the
 three. In the same runs int2, the load, reaches 1 % of its step but not 0.1 % within P2 at the
-slow corners; its error is shaped by the loop and is judged by the model (later work).
+slow corners; its error is shaped by the loop, and the model carries it (int2's tau and slew).
 
-Settling times (us) from the CI run of e87e0b8, extracted first integrator:
+Settling times (us) from the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)), extracted first integrator:
 
 | corner | full-scale | mid-rail | worst reachable | int2 to 1 % | lowest int1 node (V) |
 |---|---|---|---|---|---|
@@ -200,7 +337,7 @@ switch's gate stays within 1.67 V of the far plate, since Cs1's bottom plates ar
 before P1D. Other devices still exceed 1.98 V at 1.98 V of supply (design note 25): the rows
 boot_stress and boot_stress_cold_high stand on signoff/pending with their figures.
 
-From the CI run of e87e0b8 (extracted int1_sw, schematic int2_sw):
+From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)) (extracted int1_sw, schematic int2_sw):
 
 | corner | highest device voltage (V) | where | junction forward (V) |
 |---|---|---|---|
@@ -243,21 +380,26 @@ DC error of the whole modulator, printed by mod_dc, holds it (table above).
   the latch from the SR latch's state-dependent load (note 12).
 - **Cross-coupled NOR clock generator with long-L delays**: 2d + g from 22 to 43 ns (under 50 ns)
   leaves at least 1.907 us of charge transfer.
+- **Timestep breakpoints in the whole-modulator benches**: pulse sources that drive nothing force
+  short steps from 15 to 46 ns after each CLK rise, where the comparator decides. With them the
+  decisions follow y2 at trtol 2 in every corner and mismatch sample, and the rows
+  decisions_follow_y2 check each run for a decision more than 20 mV from the comparator's own
+  threshold (design note 36).
+- **A model fed from block runs, not fitted to the modulator**: the model's parameters come from
+  short decks at each corner (about 1 CPU-min), so a fault in a block (the ota1 tail fault) moves
+  the model's SNDR, and model_agree compares the model with a whole-modulator run that it was not
+  fitted to.
+- **sinc3 by 128 with unsigned integrators**: the bits enter as 0 and 1, so 22 bits hold the window
+  sum exactly; the word is 2S - 2^21. DOUT is registered on the falling edge of CLK, in the middle
+  of its valid window.
 
 ## Supply current
 
-Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of e87e0b8, extracted
+Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)), extracted
 first integrator; mean error 0 FS at -0.5 FS). Budget by block (design benches above, tt): ota1
 4.90, ota2 0.98, bias 1.24 (with IBIAS), clock generator 0.26 and DAC driver 0.10, comparator 0.03, bootstraps 0.02; the rest is the switches' gate charge.
 
-## Main curve
+## Verification
 
-![bitstream running mean and integrator outputs at tt](img/mod_tt.png)
-
-`make run` (signoff sim signoff/ansa.toml mod_tt --corner tt, then measure/plot_mod.py): the
-bitstream's running mean from cycle 32 for a DC input of -0.5 FS, and both integrators' outputs.
-
-## Not yet done
-
-The model (SNDR, noise from .noise), the decimator, and the planted faults that need them are on
-`signoff/pending`, with the rows and repairs still open.
+`doc/benches.md` describes each bench and what it prints; `doc/design-notes.md` records each
+design failure with its cause and fix, and `doc/design_review.rst` each finding of the reviews.

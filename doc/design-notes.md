@@ -269,3 +269,15 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
    CI keeps reltol 1e-3 for model_agree: at four corners reltol 1e-4 would add about 13 CPU-min,
    some 6 min of the two-core CI, which is near its 100 min already. The goal stays on
    signoff/pending with the CI figure.
+39. **CI time with the model and the decimator (R17, R20).** On two cores (`taskset -c 0,1 bash
+   .ci/run`, clean clone of commit 187a89a) a whole-modulator run took about 400 s and a settling
+   run about 200 s, each with two runs side by side; the whole CI took 7494 s (124.9 min), over
+   the 120 min that CI allows a two-core machine. The grid at
+   trtol 2 that note 36 keeps costs about what the deck before did at trtol 1 without a grid, so
+   the 23 whole-modulator runs (19 before, and 4 transistor runs of model_agree) and the twelve
+   characterisations (about 1 CPU-min each) add their full cost. The grid at the default trtol
+   ran at 0.73 of that but failed decisions_follow_y2_mismatch (note 36). On eight cores the
+   run of commit 7761726 (default trtol) took 1243 s up to its failing spec check, faults
+   included; that of f2831ed (trtol 2) took 1612 s for its spec check alone and was stopped
+   during the faults. Left: the per-run aims (4 CPU-min for a whole-modulator run) and the 100
+   and 30 min aims (signoff/pending, ci-time).
