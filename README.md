@@ -26,7 +26,7 @@ The ports, operating conditions and how to drive the IP are in `doc/datasheet.md
 
 ## Results
 
-From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)) on a clean clone (`taskset -c 0,1 bash .ci/run` with an empty HOME).
+From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s) on a clean clone (`taskset -c 0,1 bash .ci/run` with an empty HOME).
 `signoff run signoff/ansa.toml` ended SIGNOFF OPEN ansa: 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt. `signoff run signoff/int1.toml` ended
 SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals; run again with `--release` on 2026-12-24 it ended SIGNOFF PASS (DRC, LVS,
 extraction, both rows at every corner, the layout fault caught). `--release` was not run on
@@ -106,8 +106,10 @@ CI is `.ci/run`: it checks the tools, installs the Python packages, runs `make t
 layout, prints `signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and
 `signoff/int1.toml`, one ngspice a core (`-j $(nproc)`).
 
-CI's wall time on clean clones with an empty HOME: 7494 s (124.9 min) on two cores (`taskset -c 0,1 bash .ci/run`,
-the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min))), over the 100 min aimed at and over the 120 min that CI allows. On eight cores the spec check of commit f2831ed (the same benches and figures but the post step's decision count) took 1612 s alone; that run was stopped during its faults, so a whole run is estimated at about 34 min, over the 30 min aimed at. Most of the time goes to the 23 whole-modulator runs (about
+CI's wall time on a clean clone with an empty HOME: 7494 s (124.9 min) on two cores (`taskset -c 0,1
+bash .ci/run`, commit 187a89a, 2026-12-24), over the 100 min aimed at and over the 120 min that
+CI allows. On eight cores the spec check of commit f2831ed (the same decks, with the earlier count
+of decisions against y2 in the post step) took 1612 s alone; that run was stopped during its faults, so a whole run is estimated at about 34 min, over the 30 min aimed at. Most of the time goes to the 23 whole-modulator runs (about
 400 s each on two cores: mod_tt, mod_dc at four corners, ten samples and four input common modes,
 and model_agree's transistor runs) and the 8 settling runs (about 200 s). The per-run aims (4 and
 3 CPU-min) and the time aims are not met (signoff/pending, ci-time; design notes 33, 34, 36, 39).

@@ -78,7 +78,7 @@ flat band.
 
 ## Results
 
-From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)) on a clean clone, `bash .ci/run` with an empty HOME. `signoff run
+From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s) on a clean clone, `bash .ci/run` with an empty HOME. `signoff run
 signoff/ansa.toml` ended SIGNOFF OPEN ansa: 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt, and `signoff run signoff/int1.toml` ended SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals.
 Only SIGNOFF PASS is signed off. The last column says what was simulated: extracted (ota1,
 int1_sw and int1_cap from their layouts, the rest schematic), schematic, model (parameters
@@ -178,7 +178,7 @@ clock jitter on the input sample (an assumption about the host's clock), and the
 offset (0 at the corners, which carry no mismatch).
 
 `model/characterise.py` measures the parameters afresh at each corner for every model bench, from
-ota1_ac, ota2_ac, ron_sw and two short decks of its own (doc/benches.md). From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min))
+ota1_ac, ota2_ac, ron_sw and two short decks of its own (doc/benches.md). From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s)
 (model_sndr's characterisation; extracted first integrator, schematic rest):
 
 | parameter | tt | ss_cold | ss_hot | ff_hot |
@@ -316,7 +316,7 @@ differential, from a difference-equation run, design note 31). The row takes the
 three. In the same runs int2, the load, reaches 1 % of its step but not 0.1 % within P2 at the
 slow corners; its error is shaped by the loop, and the model carries it (int2's tau and slew).
 
-Settling times (us) from the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)), extracted first integrator:
+Settling times (us) from the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s), extracted first integrator:
 
 | corner | full-scale | mid-rail | worst reachable | int2 to 1 % | lowest int1 node (V) |
 |---|---|---|---|---|---|
@@ -337,7 +337,7 @@ switch's gate stays within 1.67 V of the far plate, since Cs1's bottom plates ar
 before P1D. Other devices still exceed 1.98 V at 1.98 V of supply (design note 25): the rows
 boot_stress and boot_stress_cold_high stand on signoff/pending with their figures.
 
-From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)) (extracted int1_sw, schematic int2_sw):
+From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s) (extracted int1_sw, schematic int2_sw):
 
 | corner | highest device voltage (V) | where | junction forward (V) |
 |---|---|---|---|
@@ -395,7 +395,7 @@ DC error of the whole modulator, printed by mod_dc, holds it (table above).
 
 ## Supply current
 
-Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s (124.9 min)), extracted
+Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s), extracted
 first integrator; mean error 0 FS at -0.5 FS). Budget by block (design benches above, tt): ota1
 4.90, ota2 0.98, bias 1.24 (with IBIAS), clock generator 0.26 and DAC driver 0.10, comparator 0.03, bootstraps 0.02; the rest is the switches' gate charge.
 
