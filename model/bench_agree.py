@@ -35,8 +35,7 @@ def transistor_cycles(wave):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    params = characterise.characterise(folder / "char")
-    characterise.write_params(params, folder / "char" / "model.params")
+    params = characterise.measure(folder)
 
     # transistors: the whole modulator, -6 dBFS at 1 kHz
     header, netlist, leaves = characterise.signoff_context()

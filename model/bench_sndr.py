@@ -21,8 +21,7 @@ def sndr(compiled, folder, params, name):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    params = characterise.characterise(folder / "char")
-    characterise.write_params(params, folder / "char" / "model.params")
+    params = characterise.measure(folder)
     for key, value in params.items():
         print(f"param {key} {value:.6g}")
 

@@ -14,8 +14,7 @@ LEVELS_DBFS = [-80, -60, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1]
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    params = characterise.characterise(folder / "char")
-    characterise.write_params(params, folder / "char" / "model.params")
+    params = characterise.measure(folder)
     compiled = run_model.compile_model(folder / "model")
 
     # one run a level, the same seed

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import run_model
+
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -209,15 +211,16 @@ def characterise(folder):
     return params
 
 
-def write_params(params, path):
-    lines = [f"{key} {value:.9g}" for key, value in params.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
+def measure(run_folder):
+    """Characterise into run_folder/char and keep the parameters there as the model reads them."""
+    folder = Path(run_folder) / "char"
+    params = characterise(folder)
+    run_model.write_params(params, folder / "model.params")
+    return params
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "char"
-    params = characterise(folder)
-    write_params(params, folder / "model.params")
+    params = measure(os.environ.get("SIGNOFF_DIR", "."))
     for key, value in params.items():
         print(f"param {key} {value:.6g}")
 

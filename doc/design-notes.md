@@ -281,3 +281,9 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
    included; that of f2831ed (trtol 2) took 1612 s for its spec check alone and was stopped
    during the faults. Left: the per-run aims (4 CPU-min for a whole-modulator run) and the 100
    and 30 min aims (signoff/pending, ci-time).
+40. **Two bench slips found by their runs.** The first [[goal]] named the bench figure
+   model_agree.step_error_pct; signoff reads goals from row figures only, so it measured nothing
+   and stood open without a figure (CI run of 7761726). Fix: the stretch row model_step_error
+   makes the figure and the goal bounds spec.model_step_error. model_sweep first saved its -6 dBFS
+   trace with the 256 warm-up cycles, so the spectrum plot refused the tone as not coherent
+   (0.3 bins off). Fix: the trace keeps the 65,536 cycles after the warm-up.
