@@ -8,7 +8,7 @@ C ?= tt
 WORST ?= ff_hot
 SWEEP := build/signoff/sweep/spec/model_sweep/$(WORST)
 
-.PHONY: run test signoff bench layout crossings plots sweep
+.PHONY: run test signoff bench layout crossings plots sweep stair
 
 run:
 	signoff sim $(CONFIG) mod_tt --corner tt
@@ -40,6 +40,10 @@ crossings: layout
 	signoff sim signoff/crossings/ansa_crossings.toml ota1_ac ota2_ac bias_op ron_sw comp clkgen boot_stress int1_settle mod_dc \
 	  --corner ss_cold_hi,ff_hot_lo,ff_cold_hi,ss_cold_lorc,ff_hot_hirc --samples 0 --out build/signoff/crossings
 	signoff sim signoff/crossings/ansa_crossings.toml ota1_ac --corner tt --samples 10 --out build/signoff/offset
+
+# DC staircase at ff_hot and tt (R41; about 20 CPU-min a corner, outside CI)
+stair: layout
+	signoff sim signoff/crossings/ansa_crossings.toml mod_stair --corner ff_hot,tt --out build/signoff/stair
 
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)

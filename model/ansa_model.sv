@@ -64,13 +64,14 @@ endmodule
 
 // First integrator: Cs1, Ci1 and ota1
 module ansa_int1;
-  real a1, vref, a0, tau, slew, t, jump, swing, offset, qinj, isi;
+  real a1, vref, a0, tau, slew, t, jump, swing, offset, qinj, isi, cubic;
 
   // One cycle from y with sampled input u, decision v after v_last and input-referred noise (V)
   // isi: a step that follows each change of the decision, as the reference switches leave it
+  // cubic: the static transfer's third-order term, in FS per FS cubed
   function real next(input real y, input real u, input real v, input real v_last, input real noise);
     real step;
-    step = a1 * ((u - v) * vref + noise - offset) + qinj + isi * (v - v_last);
+    step = a1 * ((u + cubic * u * u * u - v) * vref + noise - offset) + qinj + isi * (v - v_last);
     next = ansa_settling::settle(y, step, a1, a0, tau, slew, t, jump, swing);
   endfunction
 endmodule
@@ -207,6 +208,7 @@ module ansa_model (input logic clk, output logic dout);
   parameter real int1_offset = 0.0;
   parameter real int1_qinj = 0.0;
   parameter real int1_isi = 0.17e-3;
+  parameter real int1_cubic = 0.0;
   parameter real int2_offset = 0.0;
   parameter real comp_offset = 0.0;
   parameter real samp_tau = 3.5e-9;
@@ -225,6 +227,8 @@ module ansa_model (input logic clk, output logic dout);
   ansa_comparator comparator();
 
   string params_file, trace_file, step_in_file, step_out_file;
+  string required[$];
+  string given[$];
   integer trace = 0;
   integer cycles = 0;
   integer n = 0;
@@ -259,6 +263,7 @@ module ansa_model (input logic clk, output logic dout);
     else if (name == "int1_offset") int1.offset = value;
     else if (name == "int1_qinj") int1.qinj = value;
     else if (name == "int1_isi") int1.isi = value;
+    else if (name == "int1_cubic") int1.cubic = value;
     else if (name == "int2_offset") int2.offset = value;
     else if (name == "comp_offset") comparator.offset = value;
     else if (name == "samp_tau") sampler.tau = value;
@@ -280,42 +285,54 @@ module ansa_model (input logic clk, output logic dout);
     else found = 0;
   endtask
 
+  // The stimulus and the clock are the bench's; a characterised run gives every other parameter
+  function automatic bit stimulus(input string name);
+    return name == "fs" || name == "u_dc" || name == "u_amp" || name == "u_freq" ||
+           name == "noise_on" || name == "seed";
+  endfunction
+
   // Copy the parameters
-  task defaults();
+  task preset(input string name, input real value);
     bit found;
-    set("fs", fs, found);
-    set("vref", vref, found);
-    set("u_dc", u_dc, found);
-    set("u_amp", u_amp, found);
-    set("u_freq", u_freq, found);
-    set("a1", a1, found);
-    set("a2", a2, found);
-    set("c2", c2, found);
-    set("int1_a0", int1_a0, found);
-    set("int2_a0", int2_a0, found);
-    set("int1_tau", int1_tau, found);
-    set("int2_tau", int2_tau, found);
-    set("int1_slew", int1_slew, found);
-    set("int2_slew", int2_slew, found);
-    set("int1_t", int1_t, found);
-    set("int2_t", int2_t, found);
-    set("int1_jump", int1_jump, found);
-    set("int2_jump", int2_jump, found);
-    set("int1_swing", int1_swing, found);
-    set("int2_swing", int2_swing, found);
-    set("int1_offset", int1_offset, found);
-    set("int1_qinj", int1_qinj, found);
-    set("int1_isi", int1_isi, found);
-    set("int2_offset", int2_offset, found);
-    set("comp_offset", comp_offset, found);
-    set("samp_tau", samp_tau, found);
-    set("samp_t", samp_t, found);
-    set("noise_on", noise_on, found);
-    set("seed", seed, found);
-    set("noise_in_rms", noise_in_rms, found);
-    set("flicker_in_kf", flicker_in_kf, found);
-    set("noise_int2_rms", noise_int2_rms, found);
-    set("jitter_rms", jitter_rms, found);
+    set(name, value, found);
+    if (!stimulus(name)) required.push_back(name);
+  endtask
+
+  task defaults();
+    preset("fs", fs);
+    preset("vref", vref);
+    preset("u_dc", u_dc);
+    preset("u_amp", u_amp);
+    preset("u_freq", u_freq);
+    preset("a1", a1);
+    preset("a2", a2);
+    preset("c2", c2);
+    preset("int1_a0", int1_a0);
+    preset("int2_a0", int2_a0);
+    preset("int1_tau", int1_tau);
+    preset("int2_tau", int2_tau);
+    preset("int1_slew", int1_slew);
+    preset("int2_slew", int2_slew);
+    preset("int1_t", int1_t);
+    preset("int2_t", int2_t);
+    preset("int1_jump", int1_jump);
+    preset("int2_jump", int2_jump);
+    preset("int1_swing", int1_swing);
+    preset("int2_swing", int2_swing);
+    preset("int1_offset", int1_offset);
+    preset("int1_qinj", int1_qinj);
+    preset("int1_isi", int1_isi);
+    preset("int1_cubic", int1_cubic);
+    preset("int2_offset", int2_offset);
+    preset("comp_offset", comp_offset);
+    preset("samp_tau", samp_tau);
+    preset("samp_t", samp_t);
+    preset("noise_on", noise_on);
+    preset("seed", seed);
+    preset("noise_in_rms", noise_in_rms);
+    preset("flicker_in_kf", flicker_in_kf);
+    preset("noise_int2_rms", noise_int2_rms);
+    preset("jitter_rms", jitter_rms);
   endtask
 
   // Strip a comment
@@ -341,8 +358,22 @@ module ansa_model (input logic clk, output logic dout);
       if (count != 2) $fatal(1, "ansa_model: %s line %0d: expected 'name value'", file, number);
       set(name, value, found);
       if (!found) $fatal(1, "ansa_model: %s line %0d: unknown parameter %s", file, number, name);
+      given.push_back(name);
     end
     $fclose(fd);
+  endtask
+
+  // Refuse a characterised run that falls back on a default
+  task complete(input string file);
+    string missing;
+    bit seen;
+    missing = "";
+    foreach (required[i]) begin
+      seen = 0;
+      foreach (given[j]) if (given[j] == required[i]) seen = 1;
+      if (!seen) missing = {missing, " ", required[i]};
+    end
+    if (missing.len() > 0) $fatal(1, "ansa_model: %s gives no%s", file, missing);
   endtask
 
   // Check the ranges
@@ -409,6 +440,10 @@ module ansa_model (input logic clk, output logic dout);
     // Settings
     defaults();
     if ($value$plusargs("params=%s", params_file)) read_params(params_file);
+    if ($test$plusargs("complete")) begin
+      if (params_file.len() == 0) $fatal(1, "ansa_model: +complete needs +params");
+      complete(params_file);
+    end
     check();
     sampler.start();
     noise.start();

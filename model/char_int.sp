@@ -34,7 +34,7 @@ XIN inp inn host_input_step u0=0 u1=1 tu={tstep-0.4*tclk} uicm={uicm}
 XC vdd inp inn vrefp vrefn vcm ib clkg q qb y1p y1n y2p y2n int_pair
 
 .tran 1n {tstop} 0 50n
-.save v(clka) v(vdd) v(y1p) v(y1n) v(y2p) v(y2n) v(xc.p2d) v(xc.p2)
+.save v(clka) v(vdd) v(y1p) v(y1n) v(y2p) v(y2n) v(xc.p2d) v(xc.p2) v(xc.p1d) v(xc.p1)
 
 .control
 set num_threads=1
@@ -57,12 +57,22 @@ meas tran tp2fn when v(xc.p2)=$&vhalf fall=1 td=$&tp2dn
 let int_t = tp2fn - tp2dn
 echo "int_t = $&int_t"
 
-* y1 at the end of each hold cycle from 7 on, once the pattern has settled at ss_cold
+* input tracking time of cycle 3: P1D rising to P1 falling, when Cs1's top plate opens
+let t_start3 = tclk/4 + 3*tclk - 10n
+meas tran tp1dr when v(xc.p1d)=$&vhalf rise=1 td=$&t_start3
+meas tran tp1f when v(xc.p1)=$&vhalf fall=1 td=$&tp1dr
+let samp_t = tp1f - tp1dr
+echo "samp_t = $&samp_t"
+
+* y1 and y2 at the end of each hold cycle from 7 on, once the pattern has settled at ss_cold
 foreach k 7 8 9 10 11 12 13 14 15
   let tk = tclk/4 + ($k + 1)*tclk - 10n
   meas tran y1k$k find y1 at=$&tk
+  meas tran y2k$k find y2 at=$&tk
   let yk = y1k$k
+  let zk = y2k$k
   echo "y1_end_$k = $&yk"
+  echo "y2_end_$k = $&zk"
 end
 meas tran y1b find y1 at=$&t_before
 echo "int1_start = $&y1b"

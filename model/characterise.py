@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -12,7 +13,6 @@ import numpy as np
 from model import run_model
 
 ROOT = Path(__file__).resolve().parent.parent
-BOLTZMANN = 1.380649e-23
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # ngspice settings of the sign-off's own runs
@@ -29,17 +29,27 @@ DECKS = {
     "ota2_ac": ("benches/ota2_ac.sp", ["dc_gain_db"]),
     "ron_sw": ("benches/ron_sw.sp", ["ron_boot_max_kohm", "ron_vcm_kohm"]),
     "char_int": ("model/char_int.sp", [
-        "int_t", "int1_start", "int1_final", "int2_start", "int2_final",
-        *(f"y1_end_{k}" for k in range(7, 16)),
+        "int_t", "samp_t", "int1_start", "int1_final", "int2_start", "int2_final",
+        *(f"y1_end_{k}" for k in range(7, 16)), *(f"y2_end_{k}" for k in range(7, 16)),
         "int1_jump_v", "int1_slew", "int1_tau", "int2_jump_v", "int2_slew", "int2_tau",
         "int1_swing", "int2_swing"]),
-    "char_noise": ("model/char_noise.sp", ["band_in_rms", "p2_ci_rms", "p1_cs_rms"]),
+    "char_noise": ("model/char_noise.sp", ["band_in_rms", "p2_ci_rms", "p1_cs_rms",
+                                           "p2_ci2_rms", "p1_cs2_rms", "p1_cd2_rms"]),
 }
 
-# nominal values that no deck measures
+# Assumptions: values that no deck measures, each with the reason it can stand
+# Cs1 only scales samp_tau, and samp_t is some 500 samp_tau: the input settles fully at any spread.
 CS1 = 1.0e-12
-CS2 = 0.4e-12
+# The clock and its jitter are the host's: 1 ns rms, the budget of architecture section 5.
 JITTER_RMS = 1.0e-9
+# A corner run has no mismatch, and both circuits are symmetric, so their own offset is zero;
+# referred to the input, either is divided by the loop's in-band gain and leaves the SNDR alone.
+COMP_OFFSET = 0.0
+INT2_OFFSET = 0.0
+# The static cubic is left out. The staircase (mod_stair) resolves it only over about 250 cycles
+# at reltol 1e-4, some 700 CPU-s of a block run against char_int's 70 s for 25 cycles, and it gave
+# 2.6e-4 at ff_hot (third harmonic -96 dBc at -6 dBFS), which moves sndr_model little.
+INT1_CUBIC = 0.0
 
 
 def log(message):
@@ -105,9 +115,12 @@ def run_spice(deck, work, wanted, header, netlist, leaves):
     (work / ".spiceinit").write_text(SPICEINIT)
     (work / "run.sp").write_text(assemble(deck, header, netlist, leaves))
     log(f"running {deck} in {work}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(work / "run.log", "w") as out:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=out,
                                 stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{deck} took {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} CPU-s")
     text = (work / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise RuntimeError(f"{deck}: ngspice exited {result.returncode} (see {work}/run.log)")
@@ -129,17 +142,36 @@ def signoff_context():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], leaf_cells()
 
 
-def flicker_fit(path):
-    """kf of PSD = kf / f + white, least squares over the band."""
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[0] < 5:
-        raise RuntimeError(f"{path}: too few noise points")
-    freq, psd = data[:, 0], data[:, 1]
+def flicker_fit(freq, psd):
+    """kf and white of PSD = kf / f + white, least squares over the points given."""
+    freq, psd = np.asarray(freq, float), np.asarray(psd, float)
+    if freq.ndim != 1 or freq.shape != psd.shape or len(freq) < 5:
+        raise RuntimeError(f"{len(freq)} noise points, 5 needed")
     design = np.column_stack([1.0 / freq, np.ones_like(freq)])
     (kf, white), *_ = np.linalg.lstsq(design, psd, rcond=None)
     if kf < 0:
-        raise RuntimeError(f"{path}: negative 1/f coefficient {kf}")
+        raise RuntimeError(f"negative 1/f coefficient {kf}")
     return float(kf), float(white)
+
+
+def noise_table(path):
+    """Frequency and density columns of a wrdata noise file."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2:
+        raise RuntimeError(f"{path}: expected frequency and density columns")
+    return data[:, 0], data[:, 1]
+
+
+def input_noise(p1_cs_rms, p2_ci_rms, a1):
+    """Input-referred rms of one sample: the charge left on Cs1 in sampling, and that left on
+    Ci1 in integration referred back through a1, as a root sum."""
+    return math.sqrt(p1_cs_rms ** 2 + (p2_ci_rms / a1) ** 2)
+
+
+def int2_noise(p1_cs2_rms, p1_cd2_rms, p2_ci2_rms, a2, c2):
+    """int2's noise referred to y1, as the model adds it: Cs2's sample, Cd2's through c2/a2 and
+    Ci2's through 1/a2, as a root sum."""
+    return math.sqrt(p1_cs2_rms ** 2 + (c2 / a2 * p1_cd2_rms) ** 2 + (p2_ci2_rms / a2) ** 2)
 
 
 def int1_steps(step, vref, gain):
@@ -156,15 +188,24 @@ def int1_steps(step, vref, gain):
     return a1_gain / gain, step0, isi
 
 
-def characterise(folder):
-    header, netlist, leaves = signoff_context()
-    vref = float(os.environ["SIGNOFF_VREF"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    fig = {}
-    for name, (deck, wanted) in DECKS.items():
-        fig[name] = run_spice(deck, folder / name, wanted, header, netlist, leaves)
+def int2_steps(step, vref, gain):
+    """a2 and c2 by least squares over the same cycles: y2 steps by a2 y1 - c2 vref v, with y1
+    held from the end of the cycle before, plus a constant step."""
+    bits = [1, -1, -1, 1] * 4
+    rows, values = [], []
+    for n in range(8, 16):
+        rows.append([step[f"y1_end_{n - 1}"], -bits[n] * vref, 1.0])
+        values.append(step[f"y2_end_{n}"] - step[f"y2_end_{n - 1}"])
+    rows.append([step["int1_start"], vref, 1.0])
+    values.append(step["int2_final"] - step["int2_start"])
+    (a2_gain, c2_gain, _), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    return a2_gain / gain, c2_gain / gain
+
+
+def parameters(fig, flicker, vref):
+    """The model's parameters from the decks' figures and ota1's noise density (freq, psd)."""
     ota1, ota2, ron, step, noise = (fig[key] for key in DECKS)
-    kf, _ = flicker_fit(folder / "char_noise" / "ota1_noise.dat")
+    kf, _ = flicker_fit(*flicker)
 
     # leak: the gain that a finite A0 puts on each step
     int1_a0 = 10 ** (ota1["dc_gain_db"] / 20)
@@ -175,15 +216,10 @@ def characterise(folder):
     # int1 from the hold cycles and the held step together: cap ratio, the constant step of every
     # cycle, and the step that follows a change of the bit
     a1, step0, isi = int1_steps(step, vref, gain1)
+    a2, c2 = int2_steps(step, vref, gain2)
     ideal1 = 2 * vref
-    ideal2 = 2 * step["int1_start"] + vref
-    c2 = (step["int2_final"] - step["int2_start"]) / ideal2 / gain2
-    a2 = 2 * c2
 
     int1_offset = ota1["offset_mv"] * 1e-3
-    kt = BOLTZMANN * (temp + 273.15)
-    p1 = noise["p1_cs_rms"]
-    p2 = noise["p2_ci_rms"] / a1
     params = {
         "vref": vref,
         "a1": a1, "a2": a2, "c2": c2,
@@ -197,18 +233,29 @@ def characterise(folder):
         "int1_offset": int1_offset,
         "int1_qinj": step0 + a1 * int1_offset,
         "int1_isi": isi,
-        "int2_offset": 0.0,
-        "comp_offset": 0.0,
+        "int1_cubic": INT1_CUBIC,
+        "int2_offset": INT2_OFFSET,
+        "comp_offset": COMP_OFFSET,
         "samp_tau": (ron["ron_boot_max_kohm"] + ron["ron_vcm_kohm"]) * 1e3 * CS1,
-        "noise_in_rms": math.sqrt(p1 ** 2 + p2 ** 2),
+        "samp_t": step["samp_t"],
+        "noise_in_rms": input_noise(noise["p1_cs_rms"], noise["p2_ci_rms"], a1),
         "flicker_in_kf": kf,
-        "noise_int2_rms": math.sqrt(4 * kt / CS2),
+        "noise_int2_rms": int2_noise(noise["p1_cs2_rms"], noise["p1_cd2_rms"], noise["p2_ci2_rms"], a2, c2),
         "jitter_rms": JITTER_RMS,
     }
     for key, value in params.items():
         if not math.isfinite(value):
             raise RuntimeError(f"parameter {key} is not finite")
     return params
+
+
+def characterise(folder):
+    header, netlist, leaves = signoff_context()
+    fig = {}
+    for name, (deck, wanted) in DECKS.items():
+        fig[name] = run_spice(deck, folder / name, wanted, header, netlist, leaves)
+    flicker = noise_table(folder / "char_noise" / "ota1_noise.dat")
+    return parameters(fig, flicker, float(os.environ["SIGNOFF_VREF"]))
 
 
 def measure(run_folder):

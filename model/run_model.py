@@ -68,14 +68,16 @@ def compile_model(folder):
     return compiled
 
 
-def _params_arg(params, folder, name):
+def _params_arg(params, folder, name, complete=False):
     if params is None:
+        if complete:
+            raise ModelError("a characterised run needs its parameters")
         return []
     if isinstance(params, dict):
         path = write_params(params, folder / f"{name}.params")
     else:
         path = Path(params).resolve()
-    return [f"+params={path}"]
+    return [f"+params={path}"] + (["+complete"] if complete else [])
 
 
 def _vvp(compiled, plusargs, what):
@@ -92,11 +94,12 @@ def _vvp(compiled, plusargs, what):
     return output
 
 
-def run(compiled, folder, cycles, params=None, name="run"):
+def run(compiled, folder, cycles, params=None, name="run", complete=False):
     """Free run of the model for cycles cycles: arrays n, u, v, y1, y2 from its trace.
 
     params is a dict, the path of a params file, or None for the nominal values. Line n of the
-    trace holds u[n] (the input at n/fs), v[n], and y1 and y2 at the end of that cycle's p2."""
+    trace holds u[n] (the input at n/fs), v[n], and y1 and y2 at the end of that cycle's p2.
+    With complete, the model refuses to run unless params gives every parameter but the stimulus."""
     cycles = int(cycles)
     if cycles <= 0:
         raise ModelError(f"cycles must be positive, not {cycles}")
@@ -105,7 +108,7 @@ def run(compiled, folder, cycles, params=None, name="run"):
     trace = folder / f"{name}.trace"
     trace.unlink(missing_ok=True)
     log(f"running {cycles} cycles ({name})")
-    _vvp(compiled, _params_arg(params, folder, name) + [f"+trace={trace}", f"+cycles={cycles}"],
+    _vvp(compiled, _params_arg(params, folder, name, complete) + [f"+trace={trace}", f"+cycles={cycles}"],
          name)
     return read_trace(trace, cycles)
 
@@ -135,7 +138,7 @@ def read_trace(path, cycles):
     return columns
 
 
-def steps(compiled, folder, y1, u, v, params=None, name="steps", v_last=None):
+def steps(compiled, folder, y1, u, v, params=None, name="steps", v_last=None, complete=False):
     """Step mode: int1's y1[n+1] from each (y1[n], u[n], v[n], v[n-1]), noise and jitter off.
 
     Without v_last each decision is taken as the one before it too (no change of the bit)."""
@@ -155,8 +158,8 @@ def steps(compiled, folder, y1, u, v, params=None, name="steps", v_last=None):
     np.savetxt(step_in, np.column_stack([y1, u, v, v_last]), fmt="%.17g")
     step_out.unlink(missing_ok=True)
     log(f"stepping {len(y1)} states ({name})")
-    _vvp(compiled, _params_arg(params, folder, name) + [f"+step_in={step_in}",
-                                                        f"+step_out={step_out}"], name)
+    _vvp(compiled, _params_arg(params, folder, name, complete) + [f"+step_in={step_in}",
+                                                                  f"+step_out={step_out}"], name)
     try:
         result = np.loadtxt(step_out, ndmin=1)
     except (OSError, ValueError) as error:

@@ -1,12 +1,13 @@
 """Spectrum tests"""
 
+import math
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from measure.spectrum import BAND, FS, BadSpectrum, analyse, coherent_bin, main, read_trace
+from measure.spectrum import BAND, FS, BadSpectrum, analyse, band_bins, coherent_bin, main, read_trace
 
 N = 65536
 # A long record keeps the noise estimate's own spread (about 0.1 dB) well inside the 0.5 dB allowed.
@@ -78,6 +79,28 @@ def test_small_offset_refused_only_where_its_leakage_counts():
     with pytest.raises(BadSpectrum, match="not coherent"):
         analyse(tone(LONG, k + 1e-3) + white(LONG, 80.0, 5))
     assert analyse(tone(LONG, k + 1e-3) + white(LONG, 40.0, 5)).sndr_db == pytest.approx(40.0, abs=0.5)
+
+
+# the band's edges, from 20 Hz and 1 kHz themselves (R31)
+def test_band_is_bins_6_to_256_of_65536():
+    assert band_bins(N) == (6, 256)
+    assert (math.ceil(20 / (256e3 / N)), math.floor(1000 / (256e3 / N))) == (6, 256)
+    assert analyse(tone(N, 77) + white(N, 80.0, 8)).band_bins == (6, 256)
+
+
+def tone_at(n, hz, amplitude):
+    return amplitude * np.sin(2 * np.pi * hz * np.arange(n) / 256e3 + 0.7)
+
+
+@pytest.mark.parametrize("hz, counted", [(25.0, True), (15.0, False), (990.0, True), (1010.0, False)])
+def test_a_tone_at_minus_60_dbc_counts_only_inside_the_band(hz, counted):
+    x = tone(N, 77) + tone_at(N, hz, AMPLITUDE * 1e-3) + white(N, 90.0, 9)
+    result = analyse(x)
+    print(f"-60 dBc at {hz:g} Hz: SNDR {result.sndr_db:.2f} dB")
+    if counted:
+        assert result.sndr_db == pytest.approx(60.0, abs=0.5)
+    else:
+        assert result.sndr_db > 85.0
 
 
 # harmonics
