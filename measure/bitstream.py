@@ -102,3 +102,18 @@ def decisions_against(bits, y2, settle, count, threshold):
     against = np.where(distance >= 0, 1, -1) != bits[window]
     largest = float(np.max(np.abs(distance[against]))) if np.any(against) else 0.0
     return int(np.sum(against & (np.abs(distance) > threshold))), largest, level
+
+
+def latch_changes(wave, edges, window, settle, count):
+    """Changes of DOUT outside the decision window (window seconds after each CLK rise) over
+    count cycles after the first settle ones: the latch must hold its decision until the next."""
+    edges = np.asarray(edges, float)
+    if len(edges) < settle + count + 1:
+        raise BadWaveform(f"{len(edges)} clock edges, {settle + count + 1} needed")
+    time = wave["time"]
+    high = wave["dout"] > 0.5 * wave["vdd"]
+    changes = 0
+    for start, end in zip(edges[settle:settle + count] + window, edges[settle + 1:settle + count + 1]):
+        held = high[(time > start) & (time < end)]
+        changes += int(np.sum(held[1:] != held[:-1]))
+    return changes

@@ -5,15 +5,18 @@ import sys
 
 import numpy as np
 
-from measure.bitstream import (BadWaveform, decisions_against, held_value, mean_error, read_waveform,
-                               rising_edges, sample_bits, unquantised_error)
+from measure.bitstream import (BadWaveform, decisions_against, held_value, latch_changes, mean_error,
+                               read_waveform, rising_edges, sample_bits, unquantised_error)
 
 SETTLE, COUNT = 32, 256
 A1 = 0.25
-# y1 is read this long before CLK rises, at the end of the integration phase
-BEFORE_EDGE = 50e-9
+# Read y1 and y2 more than one grid step (tclk/32) before CLK rises: the edge found on the grid
+# lands up to a step late, and a reading 50 ns before it took in part of y1's kick at P1.
+BEFORE_EDGE = 150e-9
 # a decision more than this from the comparator's own threshold is the simulator's
 AGAINST_Y2 = 0.02
+# the comparator decides within this time of CLK's rise; DOUT must hold from then to the next rise
+DECISION_WINDOW = 0.5e-6
 
 
 def main():
@@ -35,6 +38,7 @@ def main():
         window = (wave["time"] >= bounds[0]) & (wave["time"] <= bounds[1])
         y2_held = held_value(wave, "y2", edges[:len(bits)] - BEFORE_EDGE)
         against, largest, level = decisions_against(bits, y2_held, SETTLE, COUNT, AGAINST_Y2)
+        changes = latch_changes(wave, edges, DECISION_WINDOW, SETTLE, COUNT)
     except BadWaveform as error:
         print(f"mod_post: {error}", file=sys.stderr)
         return 1
@@ -50,6 +54,7 @@ def main():
     print(f"against_y2_count = {against}")
     print(f"against_y2_max_mv = {1e3 * largest:.4g}")
     print(f"decision_threshold_mv = {1e3 * level:.4g}")
+    print(f"latch_changes = {changes}")
     return 0
 
 

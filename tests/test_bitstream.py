@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from measure.bitstream import (BadWaveform, decisions_against, held_value, mean_error, read_waveform, rising_edges,
-                               sample_bits, unquantised_error)
+from measure.bitstream import (BadWaveform, decisions_against, held_value, latch_changes, mean_error, read_waveform,
+                               rising_edges, sample_bits, unquantised_error)
 
 T = 1 / 256e3
 VDD = 1.8
@@ -187,3 +187,52 @@ def test_decisions_against_y2_none():
 def test_decisions_against_y2_too_few_fail():
     with pytest.raises(BadWaveform):
         decisions_against(np.array([1, -1]), np.array([0.1, -0.1]), 1, 2, 0.02)
+
+
+def flipped(wave, cycle, share):
+    """The waveform with DOUT inverted from share of a period after CLK rise `cycle` until the next
+    decision, 50 ns after the next rise."""
+    time = wave["time"]
+    start, end = T / 4 + (cycle + share) * T, T / 4 + (cycle + 1) * T + 50e-9
+    span = (time >= start) & (time < end)
+    dout = wave["dout"].copy()
+    dout[span] = VDD - dout[span]
+    return dict(wave, dout=dout)
+
+
+def test_latch_changes_none_in_a_clean_stream():
+    print("clean stream: no change outside the decision window")
+    wave = waveform(ideal_loop(0.3, 40))
+    edges = rising_edges(wave["time"], wave["clk"], 0.5 * VDD)
+    assert latch_changes(wave, edges, 0.5e-6, 4, 32) == 0
+
+
+def test_latch_change_at_the_reset_is_counted():
+    print("DOUT flips at CLK's fall in cycle 10")
+    wave = flipped(waveform(ideal_loop(0.3, 40)), 10, 0.5)
+    edges = rising_edges(wave["time"], wave["clk"], 0.5 * VDD)
+    assert latch_changes(wave, edges, 0.5e-6, 4, 32) == 1
+
+
+def test_latch_changes_two_cycles_and_outside_the_count():
+    print("flips in cycles 8 and 20 counted, one in cycle 2 (before the window) not")
+    wave = waveform(ideal_loop(-0.5, 40))
+    for cycle in (2, 8, 20):
+        wave = flipped(wave, cycle, 0.5)
+    edges = rising_edges(wave["time"], wave["clk"], 0.5 * VDD)
+    assert latch_changes(wave, edges, 0.5e-6, 4, 32) == 2
+
+
+def test_latch_change_inside_the_decision_window_is_not_counted():
+    print("a late decision 300 ns after CLK rises lies inside a 500 ns window")
+    wave = waveform(ideal_loop(0.3, 40), delay=300e-9)
+    edges = rising_edges(wave["time"], wave["clk"], 0.5 * VDD)
+    assert latch_changes(wave, edges, 0.5e-6, 4, 32) == 0
+    assert latch_changes(wave, edges, 0.1e-6, 4, 32) > 0
+
+
+def test_latch_changes_too_few_edges_fail():
+    wave = waveform(ideal_loop(0.3, 10))
+    edges = rising_edges(wave["time"], wave["clk"], 0.5 * VDD)
+    with pytest.raises(BadWaveform):
+        latch_changes(wave, edges, 0.5e-6, 4, 32)
