@@ -170,3 +170,116 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - medium
      - Input common mode stated as VCM +/- 0.1 V.
      - Rows dc_mean_input_cm and int1_settling_input_cm at the slow corners.
+   * - R23
+     - Bootstrap turn-off race: boosted nodes overshoot and a junction is forward biased at ff_hot.
+     - high
+     - An ordered turn-off for the input bootstrap (input tie opened by P1D itself, well on the
+       higher of VDD and CT), plain switches elsewhere (R25). Drawn on the schematic and run with
+       --schematic at ff_hot and ss_cold (design note 42); not landed, because int1_sw's layout
+       must change with it.
+     - boot_stress, a junction row. Open: signoff/pending.
+   * - R24
+     - boot_stress judges from cycle 4, while the outputs still recover from the operating point.
+     - medium
+     - Judge after both output common modes are within 20 mV of VCM; power-up in startup.
+       Written with the switch change of R23 (design note 42), not landed.
+     - boot_stress. Open.
+   * - R25
+     - Six of eight bootstraps are not needed at L = 0.15 um.
+     - high
+     - Plain pfets on VREFP, plain transmission gates on y1 (design note 42), not landed with R23.
+     - ron_sw, boot_stress, CI time. Open.
+   * - R26
+     - ron_sw measures the reference switches with the bottom-plate reset conducting beside them.
+     - high
+     - One switch a figure with only its own phase on, written with R25 (design note 42): a VREFP
+       switch at half width moved its figure from 3.81 to 7.50 kohm at ss_cold. Not landed.
+     - ron_sw. Open.
+   * - R27
+     - Figures without a row; a pending list that is not true line by line.
+     - medium
+     - Junction rows written with R23; pending rewritten from the runs named in it.
+     - boot_stress and int1_settle rows. Open with R23.
+   * - R28
+     - model_agreement cannot fail, and step_error_pct is buried in the solver's noise.
+     - high
+     - model_agree's transistor run at reltol 1e-4 over 16 + 64 cycles at every corner, both
+       figures from it; a test in which tau x 10 stands for the transistors gives 102.6 %.
+     - model_agree; make test (tests/test_characterise.py). The goal is judged at 1e-4.
+   * - R29
+     - No test imports the characterisation code.
+     - high
+     - Known-answer tests of the step fits, the 1/f fit, the input referral, the parameter set
+       end to end and model_agree's alignment (a one-cycle shift is flagged).
+     - make test. Closed.
+   * - R30
+     - The model falls back to tt values when a parameter is missing.
+     - high
+     - A characterised run is started with +complete and fails on any missing key; samp_t, a2
+       and int2's noise are measured; Cs1, the jitter and the offsets are named as assumptions.
+     - make test (each key removed in turn). Closed.
+   * - R31
+     - The spectrum tests do not pin the band's lower edge.
+     - medium
+     - Bins 6 to 256 of 65,536 from literal 20 and 1000 Hz; tones at 25 Hz and 15 Hz.
+     - make test (tests/test_spectrum.py). Closed.
+   * - R32
+     - ota1's input pair: end fingers and straps differ between INP and INN.
+     - high
+     - Dummies on the pair's own diffusion, a pattern with alike ends, mirrored straps. Not done.
+     - A test on the extracted ota1. Open: signoff/pending (layout-matching).
+   * - R33
+     - int1_cap's summing-node buses run beside the other side's plates.
+     - high
+     - VSS shields and middle exits. Not done.
+     - A check on the extracted int1_cap. Open: signoff/pending (layout-matching).
+   * - R34
+     - int1_cap has no substrate tie.
+     - medium
+     - A p-tap ring on VSS. Not done.
+     - No untied substrate node. Open: signoff/pending (layout-matching).
+   * - R35
+     - The layout script is one long file with sizes copied by hand.
+     - medium
+     - One script a cell with a primitives module, sizes read from the schematic. Not done.
+     - make layout; DRC and LVS. Open: signoff/pending (layout-matching).
+   * - R36
+     - CI on two cores took 7,494 s against CI's limit of 7,200 s.
+     - high
+     - model_agree at 0.49 of its run (R28); the comparator's regeneration slowed so that the
+       whole-modulator deck can drop its forced timestep grid (design note 41, measured on the
+       comparator bench, not yet on the modulator); the switch change (R25) not landed.
+     - CI times in the README. Open: signoff/pending (ci-time).
+   * - R37
+     - The CI budget does not close with the modes.
+     - high
+     - As R36.
+     - As R36. Open.
+   * - R39
+     - A bootstrap left with its gate boosted and its capacitor's bottom grounded draws from the
+       input pin.
+     - high
+     - The input tie opened by P1D itself (R23), not landed; the modes' resynchronisation comes
+       with the modes.
+     - The modes bench. Open.
+   * - R40
+     - The comparator's SR latch flipped at its reset at ff_hot in a long run.
+     - high
+     - The comparator alone (comp_reset, ff_hot, 157 decisions on 40 to 100 mV) and the whole
+       modulator at ff_hot with a -6 dBFS tone (288 cycles, internal nodes saved) showed no flip,
+       with the high side of the StrongARM at 1.97 V or more through every reset; at a looser
+       trtol the simulator did flip the latch. The latch's inputs are now NANDs with the
+       comparator's clock, so they are idle before the reset reaches the StrongARM's outputs,
+       whatever the simulator does there (design note 41).
+     - comp_reset; rows latch_holds and latch_holds_mismatch on mod_dc at every corner and
+       sample.
+   * - R41
+     - A third harmonic near -73 dBc at ff_hot that the model cannot show.
+     - high
+     - A DC staircase (benches/mod_stair.sp, make stair): INL 1.53e-4 FS at ff_hot at the deck's
+       options, 1.15e-4 at reltol 1e-4, cubics worth -95 dBc; a fit of the one-cycle residual of
+       a 288-cycle sine run at ff_hot found a cubic worth about -87 dBc and nothing near -73 dBc
+       (design note 43). The model carries an int1_cubic parameter, set to 0 and named as an
+       assumption.
+     - make stair; the row waits for a staircase that resolves it (signoff/pending,
+       linearity-row). Open.

@@ -101,6 +101,7 @@ that what fails is all on `signoff/pending`. It also needs ngspice, Magic, netge
   `make bench B=int1_settle C=ss_cold`
 - The crossings of the ranges and ota1's offset over ten samples (long, outside CI):
   `make crossings`
+- The DC staircase at ff_hot and tt, the static linearity (outside CI): `make stair`
 
 CI is `.ci/run`: it checks the tools, installs the Python packages, runs `make test`, builds the
 layout, prints `signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and
