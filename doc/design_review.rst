@@ -246,9 +246,9 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
    * - R36
      - CI on two cores took 7,494 s against CI's limit of 7,200 s.
      - high
-     - model_agree at 0.49 of its run (R28); the comparator's regeneration slowed so that the
-       whole-modulator deck can drop its forced timestep grid (design note 41, measured on the
-       comparator bench, not yet on the modulator); the switch change (R25) not landed.
+     - model_agree at 0.49 of its run (R28); the forced timestep grid is 200 of 481 timepoints
+       a cycle, and a slower comparator tried to remove it made the runs slower (design note
+       41); the switch change (R25) not landed.
      - CI times in the README. Open: signoff/pending (ci-time).
    * - R37
      - The CI budget does not close with the modes.
@@ -265,14 +265,13 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
    * - R40
      - The comparator's SR latch flipped at its reset at ff_hot in a long run.
      - high
-     - The comparator alone (comp_reset, ff_hot, 157 decisions on 40 to 100 mV) and the whole
-       modulator at ff_hot with a -6 dBFS tone (288 cycles, internal nodes saved) showed no flip,
-       with the high side of the StrongARM at 1.97 V or more through every reset; at a looser
-       trtol the simulator did flip the latch. The latch's inputs are now NANDs with the
-       comparator's clock, so they are idle before the reset reaches the StrongARM's outputs,
-       whatever the simulator does there (design note 41).
-     - comp_reset; rows latch_holds and latch_holds_mismatch on mod_dc at every corner and
-       sample.
+     - comp_reset at ff_hot (157 decisions on 40 to 100 mV) and a whole-modulator run at ff_hot
+       with a -6 dBFS tone (288 cycles) showed no flip, with the StrongARM's high side at 1.97 V
+       or more through every reset; at a looser trtol the simulator did flip the latch. A latch
+       gated by the comparator's clock was tried and withdrawn: it made the whole-modulator runs
+       time out (design note 41).
+     - comp_reset; mod_dc prints latch_changes. Open: the row waits for a run at every corner
+       and sample (signoff/pending, latch-row).
    * - R41
      - A third harmonic near -73 dBc at ff_hot that the model cannot show.
      - high

@@ -287,25 +287,25 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
    makes the figure and the goal bounds spec.model_step_error. model_sweep first saved its -6 dBFS
    trace with the 256 warm-up cycles, so the spectrum plot refused the tone as not coherent
    (0.3 bins off). Fix: the trace keeps the 65,536 cycles after the warm-up.
-41. **The comparator's latch and its regeneration (R40, R36).** A comparator bench at ff_hot
-   (benches/comp_reset.sp: the cell with its clock generator, dacdrv and loads, y2 stepped in P2
-   through 50 kohm and 1 pF a side) decided 157 times on 40 to 100 mV with no latch change at the
-   whole-modulator deck's options. A whole-modulator run at ff_hot with a -6 dBFS tone (288
-   cycles, the comparator's nodes saved, deck of 7d49e55) showed no flip either: the StrongARM's
-   high output never fell below 1.97 V through a reset. On 2 to 30 mV the old cell at the deck's
+41. **The comparator's latch and its regeneration (R40, R36), a change withdrawn.** A comparator
+   bench at ff_hot (benches/comp_reset.sp: the cell with its clock generator, dacdrv and loads,
+   y2 stepped in P2 through 50 kohm and 1 pF a side) decided 157 times on 40 to 100 mV with no
+   latch change at the whole-modulator deck's options. A whole-modulator run at ff_hot with a
+   -6 dBFS tone (288 cycles, the comparator's nodes saved) showed no flip either: the StrongARM's
+   high output never fell below 1.97 V through a reset. On 2 to 30 mV the cell at the deck's
    options decided 51 of 157 times against its input (all under 14 mV), and none at reltol 1e-5;
    without the timestep grid at trtol 4 the simulator also flipped the latch between decisions.
-   The latch's failures are the simulator's, at the old cell's tens-of-ps regeneration.
-   - Fix: the second isolation stage of each side is a NAND with the comparator's clock, so the
-     SR latch's inputs go idle as CLK falls, before the reset reaches OA and OB; the tail is at
-     L = 0.5 and the cross-coupled pair at L = 1. On the same bench at ff_hot (2 to 30 mV): no
-     error and no latch change with the grid at trtol 2 (80 CPU-s), without the grid at trtol 2
-     (61 s) and at trtol 3 (48 s); two errors without the grid at the default trtol (36 s). comp
-     at ss_cold: 1 mV decides in 3.95 ns, no error, 0.024 uA.
-   - The whole-modulator deck keeps its grid at trtol 2 until the modulator's rows have been run
-     without it; the grid is 200 of the 481 timepoints a cycle (ff_hot run above).
-   - mod_dc prints latch_changes (DOUT changes outside a 0.5 us window after each CLK rise), held
-     at 0 by rows at every corner and sample.
+   So far the latch's failures are the simulator's.
+   - Tried: the second isolation stage of each side as a NAND with the comparator's clock (the
+     latch's inputs idle before the reset reaches OA and OB), the tail at L = 0.5 and the
+     cross-coupled pair at L = 1. On comp_reset at ff_hot (2 to 30 mV) it made no error and no
+     latch change with the grid at trtol 2 (80 CPU-s against 104), and comp at ss_cold decided
+     1 mV in 3.95 ns. In the whole-modulator deck with its grid, though, every run passed
+     26 CPU-min and ran into its 30 min limit (CI run of 3174bee, stopped), against about 8 for
+     the cell before. The change is withdrawn until the modulator's deck is matched to it.
+   - mod_dc prints latch_changes (DOUT changes outside a 0.5 us window after each CLK rise). No
+     row holds it yet, because no run of the landed cell at every corner and sample has printed
+     it (signoff/pending, latch-row).
 42. **The switches of R23 to R26, drawn on the schematic and not landed.** int1's input
    bootstrap with its input tie opened by P1D itself, a well switch on the higher of VDD and CT,
    plain pfets (w = 4, L = 0.15) on VREFP and plain transmission gates on int2's y1 were run with
@@ -315,7 +315,7 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
    0.44 V); the kept cell gave 2.012 V at ff_hot and 2.018 V at ss, -40 C, 1.98 V, junctions
    0.21 V at most, because G rings 20 to 40 mV below VSS as it is pulled down. int1_settle held
    (1.035 us at ss_cold, 1.078 us at ss_hot) but mod_dc at ff_hot counted 5 decisions against y2
-   (up to 28.7 mV) with the old comparator. int1_sw is drawn, so the change waits for its layout.
+   (up to 28.7 mV). int1_sw is drawn, so the change waits for its layout.
 43. **The DC staircase (R41).** benches/mod_stair.sp steps the input over seven levels from
    -0.75 to +0.75 FS, 38 cycles a level (2 skipped), after 22 cycles, and measure/stair_post.py
    fits gain, offset and a cubic to the unquantised DC error of each level. At ff_hot the INL was
