@@ -35,6 +35,14 @@ Only SIGNOFF PASS is signed off. The last column says what was simulated: extrac
 int1_sw and int1_cap from their layouts, the rest schematic), schematic, model or logic. The
 datasheet has the same tables with the model's parameters a corner.
 
+Since that run, model_agree's transistor run is at reltol 1e-4 over 16 + 64 cycles (design
+review R28). `signoff sim` runs of 2026-12-24 on 8 cores gave int1_rms_error_pct 0.24 % (ss_cold),
+2.78 % (ss_hot), 5.02 % (ff_hot) and step_error_pct 13.38, 10.91 and 9.94 % against its 10 % goal,
+with a comparator since withdrawn (design note 41); with the landed comparator 0.41 % and 7.18 %
+at tt, 3.95 % and 9.71 % at ff_hot. The table's model_agree rows are from the older deck. No whole
+CI run of this commit was timed: a run of 3174bee on 8 cores was stopped after 31 min, when its
+whole-modulator runs with that comparator were about to time out.
+
 Whole modulator (`signoff/ansa.toml`):
 
 | Row | Limit | Worst | Unit | Where | Range | Status | Simulated |
