@@ -212,6 +212,16 @@ foreach c fs wst
 end
 echo "jump_lowest_v = $&lowest"
 echo "jump_highest_v = $&highest"
+* junction forward bias in the step cycle: n+ below VSS or p+ above VDD
+* Sources tied to their body sit at zero, so the figure is never below 0.
+let fwd = 0 - lowest
+if highest - vsup gt fwd
+  let fwd = highest - vsup
+end
+if fwd lt 0
+  let fwd = 0
+end
+echo "jump_forward_v = $&fwd"
 
 * datasheet plot, case fs
 let sw_from = t_before

@@ -117,3 +117,16 @@ def latch_changes(wave, edges, window, settle, count):
         held = high[(time > start) & (time < end)]
         changes += int(np.sum(held[1:] != held[:-1]))
     return changes
+
+
+def held_mean(wave, column, starts, ends):
+    """The mean of a column over the grid's points inside each span from starts to ends."""
+    if column not in wave:
+        raise BadWaveform(f"no column {column}")
+    time = wave["time"]
+    first = np.searchsorted(time, starts, side="left")
+    last = np.searchsorted(time, ends, side="right")
+    if np.any(last <= first):
+        raise BadWaveform(f"a span of {column} holds no point of the grid")
+    total = np.concatenate([[0.0], np.cumsum(wave[column])])
+    return (total[last] - total[first]) / (last - first)

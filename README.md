@@ -101,18 +101,19 @@ that what fails is all on `signoff/pending`. It also needs ngspice, Magic, netge
 
 - Main job, the whole modulator at typical (mean error at -0.5 FS, supply current, and
   `doc/img/mod_tt.png`): `make run`
-- Tests (measurement code, the spectrum code, the model): `make test`
-- The drawn cells (ota1, int1_sw, int1_cap) into `build/gds`: `make layout`
+- Tests (measurement code, the spectrum code, the model, the drawn cells' extractions; it runs
+  `make layout` first): `make test`
+- The drawn cells (ota1, int1_sw, int1_cap) into `build/gds`, extracted into `build/extracted`: `make layout`
 - The model's SNDR against input level at the worst corner (`WORST=ff_hot`, outside CI):
   `make sweep`; every picture of the datasheet into `doc/img`: `make plots`
 - Sign-off, whole, as CI runs it: `make signoff`; one bench at one corner while designing:
   `make bench B=int1_settle C=ss_cold`
 - The crossings of the ranges and ota1's offset over ten samples (long, outside CI):
   `make crossings`
-- The DC staircase at ff_hot and tt, the static linearity (outside CI): `make stair`
+- The DC staircase at ff_hot and tt, the static linearity (CI runs it at ff_hot): `make stair`
 
-CI is `.ci/run`: it checks the tools, installs the Python packages, runs `make test`, builds the
-layout, prints `signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and
+CI is `.ci/run`: it checks the tools, installs the Python packages, builds the layout, runs
+`make test`, prints `signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and
 `signoff/int1.toml`, one ngspice a core (`-j $(nproc)`).
 
 CI's wall time on a clean clone with an empty HOME: 7494 s (124.9 min) on two cores (`taskset -c 0,1
@@ -127,8 +128,10 @@ and model_agree's transistor runs) and the 8 settling runs (about 200 s). The pe
 
 - `cells/`: one leaf block a file (bias, ota1, ota2, int1_sw, int1_cap, int2_sw, int2_cap,
   comparator, clockgen, dacdrv), and the levels above (int1, int2, ansa_mod), included by decks.
-- `layout/`: `draw_int1.py` draws ota1, int1_sw and int1_cap with klayout.db; `plot_cells.py`
-  makes their pictures.
+- `layout/`: one klayout.db script a drawn cell (`ota1.py`, `int1_sw.py`, `int1_cap.py`) on the
+  device primitives of `primitives.py`, each reading its sizes from the cell's schematic;
+  `plot_cells.py` makes their pictures. `make layout` draws them into `build/gds` and extracts
+  them into `build/extracted` for `tests/test_layout.py`.
 - `benches/`: plain ngspice decks, one for each row and the design benches (bias_op, ron_sw,
   comp, clkgen), with `host.spice` (what the host gives the IP) and the shared bodies; the
   decimator's Icarus benches and `dec_sim.sh`. `doc/benches.md` describes each.

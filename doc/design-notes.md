@@ -325,3 +325,42 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
    y2 150 ns before the edge, in mod_post too. Other windows of the same runs give 0.9e-4 to
    2.6e-4, so the row (1.5e-4 FS, a cubic's third harmonic under -80 dBc at -6 dBFS) waits for a
    staircase that resolves it.
+44. **The input bootstrap at turn-on, at 1.98 V.** With the switch cells of note 42, boot_stress
+   at ff_hot (schematic, signoff sim of 2026-12-24) gave 2.023 V on MT1's gate-source. A saved
+   run shows where: P1D rises about 0.5 ns before P1DB falls, so MBN starts to tie BT to the
+   input while MB1 still holds BT at VSS and MG1 still holds G at VSS. BT rises by 60 to 80 mV
+   in that overlap, CT follows it through the bootstrap capacitor to 2.03 V, and G is still at
+   0 V. Attempts, each one boot_stress run at ff_hot on the schematic:
+   - MT1 at w = 1 (it holds CT to VDD more firmly): 2.011 V, now MT1 and MW1 alike.
+   - MBN at L = 1 (BT rises more slowly in the overlap): 2.017 V, junctions 0.25 V.
+   - A P1B series device in BT's pull-down (note 42) frees BT before P1D rises: 2.22 V.
+   The cause is the order of P1D and P1DB, which the clock generator makes, not the drive of the
+   phase lines: BT must wait for G to reach CT. The kept cell is the one of note 42, and the
+   stress rows stay on signoff/pending with their figures.
+45. **The staircase's resolution (R41).** The window estimate of note 43 scattered by 0.5e-4 to
+   1e-4 FS. Causes, found by fitting each cycle's step residual of the earlier runs: y1 read at
+   the end of P2 lacks the shift that P2's fall adds (about 1.3e-3 of the cycle's step, 8.7e-5 FS
+   of spread at ff_hot); int1's step gain error (-5.6e-4 at ff_hot) times each window's own mean
+   of u - v; and the next input step, which kicks y1 by about 3e-4 FS in each level's last
+   cycle. Fix: stair_post reads y1 as a mean over P1's hold, fits int1's step error over all
+   window cycles, leaves each level's last cycle out, and prints each level's standard error
+   (level_sd_fs); the levels sit 0.0137 FS off the rational ones so that the patterns separate
+   the fit's terms. At reltol 1e-3 the solver's own charge error in int1 (5e-4 FS a cycle at
+   ff_hot, mostly white) still leaves inl_fs at 1.86e-4 at ff_hot (tt 3.6e-5), so the bench
+   runs at reltol 1e-4: 5.35e-5 at ff_hot (level_sd 6.9e-6) and 5.2e-6 at tt, in signoff sim runs
+   of 2026-12-24 on the cells before the switch change. No static mechanism near the -73 dBc of
+   the long runs was found: the static cubic at ff_hot is worth about -92 dBc.
+46. **The first integrator's layout, redrawn (R32 to R35).** ota1.py, int1_cap.py and int1_sw.py
+   on layout/primitives.py. Slips met on the way:
+   - The pair's dummies with their gates on VSS and their strips on TAIL made LVS find one
+     nfet too many, because netgen drops only a dummy shorted on one net. Fix: each dummy's gate
+     tied to its outer strip.
+   - VBNC's west exit crossed the pair beside the INN strap (INN to VBNC 2.36 fF against 0.52
+     for INP), and the straps and drain buses were of unequal length (INN to FP 4.81 fF against
+     4.52 for INP to FN). Fix: VBNC leaves on the east side, and both straps and buses span the
+     same length (now within 1.7 %).
+   - In int1_cap's first draft, P and N met4 tracks shared each channel 0.4 um apart, so the
+     XP-XN bridge was 35.8 fF against 17.4 in the old layout. Fix: a VSS shield in each channel
+     and tracks 1.4 um from the plates (bridge 16.4 fF). The cost is width (184.65 to
+     220.65 um) and XP to VSS (70 to 102 fF); with Y1N to Y1P at 58 fF against 16, int1 settles
+     about 7 % slower at ss_hot (1.316 us against 1.228 us at VCM - 0.1 V, limit 1.9 us).
