@@ -174,38 +174,44 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - Bootstrap turn-off race: boosted nodes overshoot and a junction is forward biased at ff_hot.
      - high
      - An ordered turn-off for the input bootstrap (input tie opened by P1D itself, well on the
-       higher of VDD and CT), plain switches elsewhere (R25). Drawn on the schematic and run with
-       --schematic at ff_hot and ss_cold (design note 42); not landed, because int1_sw's layout
-       must change with it.
-     - boot_stress, a junction row. Open: signoff/pending.
+       higher of VDD and CT), plain switches elsewhere (R25), with int1_sw redrawn (design notes
+       42, 44 and 46). The turn-off holds; at turn-on P1D rises about 0.5 ns before P1DB falls,
+       and CT rises above VDD before G leaves VSS (2.023 V on the schematic at ff_hot).
+     - boot_stress, boot_stress_ramp, boot_junction. Stress open: signoff/pending, with three
+       attempts in design notes 42 and 44.
    * - R24
      - boot_stress judges from cycle 4, while the outputs still recover from the operating point.
      - medium
      - Judge after both output common modes are within 20 mV of VCM; power-up in startup.
-       Written with the switch change of R23 (design note 42), not landed.
-     - boot_stress. Open.
+       Landed with the switch change of R23.
+     - boot_stress and boot_stress_ramp. Closed; the stress figure itself is R23's.
    * - R25
      - Six of eight bootstraps are not needed at L = 0.15 um.
      - high
-     - Plain pfets on VREFP, plain transmission gates on y1 (design note 42), not landed with R23.
-     - ron_sw, boot_stress, CI time. Open.
+     - Plain pfets on VREFP, plain transmission gates on y1 at L = 0.15 um (design note 42). A
+       whole-modulator run at tt on the schematic cost 0.74 of the one before, side by side
+       (752 against 1,019 CPU-s, 2026-12-24).
+     - ron_sw (doc/datasheet.md), the whole-modulator rows. Closed.
    * - R26
      - ron_sw measures the reference switches with the bottom-plate reset conducting beside them.
      - high
      - One switch a figure with only its own phase on, written with R25 (design note 42): a VREFP
-       switch at half width moved its figure from 3.81 to 7.50 kohm at ss_cold. Not landed.
-     - ron_sw. Open.
+       switch at half width moved its figure from 3.81 to 7.50 kohm at ss_cold (scratch copy,
+       rerun on 2026-12-24). The datasheet's Ron table is rewritten from it.
+     - ron_sw. Closed.
    * - R27
      - Figures without a row; a pending list that is not true line by line.
      - medium
-     - Junction rows written with R23; pending rewritten from the runs named in it.
-     - boot_stress and int1_settle rows. Open with R23.
+     - Rows boot_junction and int1_jump_junction (0.3 V at every corner); pending rewritten
+       from the runs named in it.
+     - boot_junction, int1_jump_junction. R13, R18 and R19 stay open while the stress row is.
    * - R28
      - model_agreement cannot fail, and step_error_pct is buried in the solver's noise.
      - high
      - model_agree's transistor run at reltol 1e-4 over 16 + 64 cycles at every corner, both
        figures from it; a test in which tau x 10 stands for the transistors gives 102.6 %.
-     - model_agree; make test (tests/test_characterise.py). The goal is judged at 1e-4.
+     - model_agree; make test (tests/test_characterise.py). The goal is judged at 1e-4 and met:
+       0.81 to 1.61 % at the four corners (CI run of b21cb67). Closed.
    * - R29
      - No test imports the characterisation code.
      - high
@@ -226,30 +232,35 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
    * - R32
      - ota1's input pair: end fingers and straps differ between INP and INN.
      - high
-     - Dummies on the pair's own diffusion, a pattern with alike ends, mirrored straps. Not done.
-     - A test on the extracted ota1. Open: signoff/pending (layout-matching).
+     - layout/ota1.py: ABBABAAB with a dummy finger at each end on the pair's diffusion,
+       straps and drain buses of equal span (design note 46).
+     - tests/test_layout.py: equal diffusion on all 16 fingers; INP and INN couplings to TAIL
+       and the folding nodes within 1.7 %. Closed.
    * - R33
      - int1_cap's summing-node buses run beside the other side's plates.
      - high
-     - VSS shields and middle exits. Not done.
-     - A check on the extracted int1_cap. Open: signoff/pending (layout-matching).
+     - layout/int1_cap.py: a VSS shield in each channel, summing-node exits at the array's
+       middle (design note 46).
+     - tests/test_layout.py: XP and XN wiring 333.5 fF each, XP to XN 16.4 fF. Closed.
    * - R34
      - int1_cap has no substrate tie.
      - medium
-     - A p-tap ring on VSS. Not done.
-     - No untied substrate node. Open: signoff/pending (layout-matching).
+     - A p-tap ring on VSS around each of the three cells.
+     - tests/test_layout.py: no untied substrate node. Closed.
    * - R35
      - The layout script is one long file with sizes copied by hand.
      - medium
-     - One script a cell with a primitives module, sizes read from the schematic. Not done.
-     - make layout; DRC and LVS. Open: signoff/pending (layout-matching).
+     - layout/ota1.py, int1_sw.py and int1_cap.py on layout/primitives.py, sizes and devices
+       read from the schematics; the planted faults regenerated.
+     - make layout; DRC, LVS and the fault ci1_unit_open in signoff/int1.toml. Closed.
    * - R36
      - CI on two cores took 7,494 s against CI's limit of 7,200 s.
      - high
-     - model_agree at 0.49 of its run (R28); the forced timestep grid is 200 of 481 timepoints
-       a cycle, and a slower comparator tried to remove it made the runs slower (design note
-       41); the switch change (R25) not landed.
-     - CI times in the README. Open: signoff/pending (ci-time).
+     - model_agree at 0.49 of its run (R28); the switch change (R25) cut a whole-modulator run to
+       0.74. The forced timestep grid is 200 of 481 timepoints a cycle, and a slower comparator
+       tried to remove it made the runs slower (design note 41). The CI run of b21cb67 took
+       5848 s on 8 cores and about 591 CPU-min (design note 48).
+     - CI times and the ledger in the README. Open: signoff/pending (ci-time).
    * - R37
      - The CI budget does not close with the modes.
      - high
@@ -259,7 +270,7 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - A bootstrap left with its gate boosted and its capacitor's bottom grounded draws from the
        input pin.
      - high
-     - The input tie opened by P1D itself (R23), not landed; the modes' resynchronisation comes
+     - The input tie opened by P1D itself (R23), landed; the modes' resynchronisation comes
        with the modes.
      - The modes bench. Open.
    * - R40
@@ -270,8 +281,9 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
        or more through every reset; at a looser trtol the simulator did flip the latch. A latch
        gated by the comparator's clock was tried and withdrawn: it made the whole-modulator runs
        time out (design note 41).
-     - comp_reset; mod_dc prints latch_changes. Open: the row waits for a run at every corner
-       and sample (signoff/pending, latch-row).
+     - Rows latch_holds and latch_holds_mismatch on mod_dc's latch_changes: 0 at the four
+       corners and in the ten samples (CI run of b21cb67). Closed for the rows; the long-run
+       flip is not reproduced.
    * - R41
      - A third harmonic near -73 dBc at ff_hot that the model cannot show.
      - high
@@ -280,5 +292,9 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
        a 288-cycle sine run at ff_hot found a cubic worth about -87 dBc and nothing near -73 dBc
        (design note 43). The model carries an int1_cubic parameter, set to 0 and named as an
        assumption.
-     - make stair; the row waits for a staircase that resolves it (signoff/pending,
-       linearity-row). Open.
+       The staircase now fits int1's step error over all cycles and runs at reltol 1e-4 (design
+       note 45): INL 2.89e-5 FS at ff_hot, each level resolved to 6.5e-6 FS, gain error 0.056 %,
+       third harmonic of the fitted cubic -97 dBc (CI run of b21cb67).
+     - Rows static_linearity and static_linearity_resolved at ff_hot, in CI. The row is met;
+       the -73 dBc of the long run has no static cause, and the solver's share at reltol 1e-3
+       is the candidate left (a sine run at both tolerances was not made). Open for that.

@@ -78,8 +78,8 @@ flat band.
 
 ## Results
 
-From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s) on a clean clone, `bash .ci/run` with an empty HOME. `signoff run
-signoff/ansa.toml` ended SIGNOFF OPEN ansa: 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt, and `signoff run signoff/int1.toml` ended SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals.
+From the CI run of commit b21cb67 on a clean clone, `bash .ci/run` with an empty HOME, 8 cores,
+2026-12-24, with `signoff/int1.toml` run by hand in the same clone after it (README, Results).
 Only SIGNOFF PASS is signed off. The last column says what was simulated: extracted (ota1,
 int1_sw and int1_cap from their layouts, the rest schematic), schematic, model (parameters
 measured on the extracted first integrator at that corner), or logic.
@@ -88,47 +88,55 @@ Whole modulator (`signoff/ansa.toml`):
 
 | Row | Limit | Worst | Unit | Where | Range | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 to 79.837 | met | extracted |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 to 81.097 | met | extracted |
-| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.2565 | us | ss_hot | 0.95553 to 1.2565 | met | extracted |
-| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.228 | deg | ff_hot | 74.228 to 76.911 | met | schematic |
-| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.549 | deg | ff_hot | 90.549 to 94.096 | met | extracted |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 77.239 | dB | ss_hot | 77.239 to 79.967 | met | extracted |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 80.614 | deg | ff_hot | 80.614 to 82.037 | met | extracted |
+| First integrator settles to 0.1% of a full-scale step within its 1.9 us integration phase, at every corner, extracted | at most 1.9 | 1.3395 | us | ss_hot | 1.0494 to 1.3395 | met | extracted |
+| Second OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner | at least 55 | 74.2 | deg | ff_hot | 74.2 to 76.911 | met | schematic |
+| First OTA common-mode feedback loop phase margin, at every corner | at least 45 | 90.478 | deg | ff_hot | 90.478 to 93.662 | met | extracted |
 | Second OTA common-mode feedback loop phase margin, at every corner | at least 45 | 81.493 | deg | ff_hot | 81.493 to 83.617 | met | schematic |
-| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.72 | mV | ff_hot | 6.0974 to 23.72 | met | extracted |
-| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0 | FS | tt | 0 | met | extracted |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | tt | 0.003125 to 0.0046875 | met | extracted |
-| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.010937 | FS | tt sample 10 | 0.003125 to 0.010937 | met | extracted |
-| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.5315 | uA | tt | 7.5315 | met | extracted |
-| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.5315 | uA | tt | 7.5315 | met (stretch) | extracted |
-| SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 | 80.98 | dB | ff_hot | 80.98 to 82.47 | met | model |
-| Stretch: SNDR of 84 dB from the model | at least 84 | 80.98 | dB | ff_hot | 80.98 to 82.47 | missed (stretch) | model |
-| The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 | 0.859 | % | ff_hot | 0.118 to 0.859 | met | model and extracted |
+| After a supply ramp from 0 V, both OTAs' output common modes lie within 50 mV of VCM by the 32nd clock cycle, at every corner | at most 50 | 23.537 | mV | ff_hot | 6.173 to 23.537 | met | extracted |
+| Whole modulator at typical: DC input at -0.5 of full scale, bitstream mean over 256 cycles within 0.02 of full scale, transistors | at most 0.02 | 0.0078125 | FS | tt | 0.0078125 | met | extracted |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, at every corner, transistors | at most 0.02 | 0.0046875 | FS | ff_hot | 0.003125 to 0.0046875 | met | extracted |
+| DC input at 0.3 of full scale: bitstream mean over 256 cycles within 0.02 of full scale, untrimmed, in every mismatch sample, transistors | at most 0.02 | 0.0046875 | FS | tt sample 3 | 0.003125 to 0.0046875 | met | extracted |
+| Supply current of the whole modulator, with the bias current that it takes, at typical, 1.8 V and 27 C, transistors | at most 25 | 7.5152 | uA | tt | 7.5152 | met | extracted |
+| Stretch: supply current at most 15 uA at typical, transistors | at most 15 | 7.5152 | uA | tt | 7.5152 | met (stretch) | extracted |
+| SNDR from 20 Hz to 1 kHz for a -6 dBFS coherent tone near 300 Hz, at the worst corner, from the model; its noise is an estimate from .noise | at least 76 | 80.42 | dB | ss_hot | 80.42 to 82.68 | met | model |
+| Stretch: SNDR of 84 dB from the model | at least 84 | 80.42 | dB | ss_hot | 80.42 to 82.68 | missed (stretch) | model |
+| The model's first-integrator rms output lies within 10% of the transistors' over the same run, at every corner | at most 10 | 7.575 | % | ss_cold | 0.663 to 7.575 | met | model and extracted |
 | Self-checking decimator bench around the modulator model: failures | at most 0 | 0 | count | tt | 0 | met | logic |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | count | tt | 0 | met | logic |
 | Decimator through the kit's stock OpenROAD flow: routing violations | at most 0 | 0 | count | tt | 0 | met | logic |
 | Decimator setup slack at the slow and the fast corner with a 5% derate | at least 0 | 953.12 | ns | tt | 953.12 | met | logic |
 | Decimator hold slack at the slow and the fast corner with a 5% derate | at least 0 | 0.27191 | ns | tt | 0.27191 | met | logic |
-| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.0046875 | FS | ss_cold uicm=0.1 | 0.003125 to 0.0046875 | met | extracted |
-| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.4363 | us | ss_cold uicm=0.1 | 1.1318 to 1.4363 | met | extracted |
-| Highest gate-source, gate-drain or drain-source voltage of any bootstrap device in the running modulator at the input's limits, at every corner | at most 1.98 | 2.3069 | V | ff_hot | 1.7963 to 2.3069 | missed | extracted |
-| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1588 | V | ss_cold vdd=1.98 | 2.1588 | missed | extracted |
+| DC input at +0.3 FS with its common mode at VCM - 0.1 V and VCM + 0.1 V: bitstream mean over 256 cycles within 0.02 FS, slow corners, transistors | at most 0.02 | 0.0046875 | FS | ss_hot uicm=0.1 | 0.003125 to 0.0046875 | met | extracted |
+| First integrator settles to 0.1 % within 1.9 us with the input common mode at VCM - 0.1 V and VCM + 0.1 V, slow corners | at most 1.9 | 1.5118 | us | ss_cold uicm=0.1 | 1.2167 to 1.5118 | met | extracted |
+| Highest gate-source, gate-drain or drain-source voltage (gate-body while no channel is formed) of any input bootstrap device in the running modulator at the input's limits, once the output common modes are within 20 mV of VCM, at every corner | at most 1.98 | 2.0613 | V | ff_hot | 1.6899 to 2.0613 | missed | extracted |
+| Bootstrap device voltages within 1.98 V at ss, -40 C and 1.98 V | at most 1.98 | 2.1034 | V | ss_cold vdd=1.98 | 2.1034 | missed | extracted |
+| The same stress figure over the supply ramp from 0 V and the 32 cycles after it, at every corner | at most 1.98 | 2.1048 | V | ff_hot | 1.7402 to 2.1048 | missed | extracted |
+| Highest forward bias of any junction of the input bootstrap's devices in the running modulator at the input's limits, at every corner | at most 0.3 | 0.12504 | V | ff_hot | 0.07651 to 0.12504 | met | extracted |
+| Forward bias of int1's junctions while the P2D jump lasts (its lowest node below VSS, its highest above VDD), in the deepest-jump and worst-state cases, at every corner | at most 0.3 | 0 | V | tt | 0 | met | extracted |
 | Comparator decisions against y2 held before the clock edge, more than 20 mV from the comparator's own threshold, over the 256 measured cycles at +0.3 FS, at every corner | at most 0 | 0 | count | tt | 0 | met | extracted |
 | Comparator decisions against y2 more than 20 mV from the comparator's own threshold, in every mismatch sample | at most 0 | 0 | count | tt sample 1 | 0 | met | extracted |
-| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.00046549 | FS | tt | 8.2264e-07 to 0.00046549 | met | extracted |
-| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.0038645 | FS | tt sample 4 | 0.00042181 to 0.0038645 | met | extracted |
-| The model's one-cycle residual of int1, fed the transistors' own y1, u and v, against the transistors' residual, as a share of its rms, at every corner | at most 10 | 42.54 | % | tt | 13.61 to 42.54 | missed (stretch) | model and extracted |
+| DOUT changes outside the 0.5 us decision window after each CLK rise, over the 256 measured cycles at +0.3 FS, at every corner | at most 0 | 0 | count | tt | 0 | met | extracted |
+| DOUT changes outside the decision window in every mismatch sample | at most 0 | 0 | count | tt sample 1 | 0 | met | extracted |
+| Unquantised DC error at +0.3 FS, mean(v) + (y1 end - y1 start)/(a1 vref N) - u, at every corner, transistors | at most 0.02 | 0.001065 | FS | ff_hot | 1.3824e-05 to 0.001065 | met | extracted |
+| Unquantised DC error at +0.3 FS in every mismatch sample, transistors | at most 0.02 | 0.0037082 | FS | tt sample 3 | 0.000147 to 0.0037082 | met | extracted |
+| The model's one-cycle residual of int1, fed the transistors' own y1, u and v, against the transistors' residual, as a share of its rms, transistors at reltol 1e-4, at every corner | at most 10 | 1.61 | % | ss_cold | 0.81 to 1.61 | met (stretch) | model and extracted |
+| Largest DC error of seven levels from -0.7363 to +0.7637 FS after gain and offset, each level's long-run error fitted from int1's step over 36 cycles, transistors at reltol 1e-4 | at most 0.00015 | 2.893e-05 | FS | ff_hot | 2.893e-05 | met | extracted |
+| Standard error of each staircase level's DC error from the step fit | at most 2e-05 | 6.4666e-06 | FS | ff_hot | 6.4666e-06 | met | extracted |
+
 
 Drawn first integrator (`signoff/int1.toml`):
 
 | Row | Limit | Worst | Unit | Where | Range | Status | Simulated |
 |---|---|---|---|---|---|---|---|
-| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 76.305 | dB | ff_hot | 76.305 to 79.837 | met | extracted |
-| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 78.573 | deg | ff_hot | 78.573 to 81.097 | met | extracted |
+| First OTA differential DC gain, at every corner, extracted transistors | at least 55 | 77.239 | dB | ss_hot | 77.239 to 79.967 | met | extracted |
+| First OTA phase margin with its switched-capacitor load, worse of the two phases, at every corner, extracted | at least 55 | 80.614 | deg | ff_hot | 80.614 to 82.037 | met | extracted |
 
-The rows missed are on `signoff/pending` with their reasons: the bootstrap stress at 1.98 V of
-supply (design note 25). The goal on the model's one-cycle residual, bounded at 10 % through the
-stretch row model_step_error, is missed in CI's reltol 1e-3 runs and met at reltol 1e-4 (design
-note 38).
+
+The rows missed are on `signoff/pending` with their reasons: the input bootstrap's stress at
+1.98 V of supply, in the running modulator, at its crossing with ss and -40 C, and over the
+supply ramp (design note 44).
 
 ## Curves
 
@@ -237,17 +245,35 @@ CI run above).
 | ota2 CM loop phase margin (deg) | 81.6 | 83.2 | 83.6 | 81.5 |
 | ota2 supply current (uA) | 0.98 | 0.94 | 0.97 | 1.01 |
 | bias cell with IBIAS (uA) | 1.24 | 1.18 | 1.21 | 1.25 |
-| bootstrapped TG Ron, 0.3 to 1.3 V, max (kohm) | 2.55 | 2.84 | 4.03 | 2.55 |
-| VREFP / VREFN switch Ron, max (kohm) | 1.37 / 0.12 | 0.82 / 0.42 | 0.70 / 0.48 | 0.29 / 0.06 |
-| VCM and summing-node switch Ron at VCM (kohm) | 0.97 | 2.03 | 1.94 | 0.76 |
 | clock delay d / gap g (ns) | 8.3 / 9.4 | 11.2 / 13.1 | 13.3 / 15.0 | 6.5 / 7.4 |
 | charge transfer, P2D rise to P2 fall (us) | 1.926 | 1.915 | 1.910 | 1.931 |
 | clock generator / DAC driver current (uA) | 0.26 / 0.10 | 0.22 / 0.09 | 0.24 / 0.09 | 0.48 / 0.20 |
 | comparator on ota2: decides 1 mV in (ns) / current (uA) | 0.80 / 0.025 | 1.85 / 0.021 | 1.41 / 0.023 | 0.55 / 0.136 |
 
-The Ron limit (architecture section 3) is 50 kohm with 1 pF wherever a switch passes a signal;
-every switch type is at most 4.03 kohm at every corner over 0.3 to 1.3 V. The bootstrap devices
-are judged by boot_stress (below).
+### Switch resistances
+
+ron_sw measures each switch with only its own phase on and each reference switch at its own
+level (`signoff sim signoff/ansa.toml ron_sw --corner tt,ss_cold,ss_hot,ff_hot --samples 0`,
+2026-12-24, commit b21cb67, int1_sw extracted, int2_sw from its schematic). Figures in kohm.
+
+| switch | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| int1 input, bootstrapped, max over 0.3 to 1.3 V | 2.79 | 3.69 | 4.35 | 2.72 | |
+| int1 VREFP (pfet) | 1.70 | 3.81 | 2.15 | 1.17 | 10 |
+| int1 VREFN (nfet) | 1.12 | 1.05 | 1.65 | 1.15 | 10 |
+| int1 bottom-plate reset to VCM (two in series) | 2.88 | 5.83 | 5.70 | 2.25 | |
+| int1 top plates to VCM and to the summing nodes | 0.93 | 1.80 | 1.81 | 0.74 | |
+| int2 y1 (transmission gate), max over the swing | 1.50 | 77.5 | 3.28 | 0.56 | 100 |
+| int2 VREFP (pfet) | 3.45 | 7.50 | 4.34 | 2.38 | 10 |
+| int2 VREFN (nfet) | 2.34 | 2.30 | 3.57 | 2.32 | 10 |
+| int2 bottom plates to VCM | 3.05 | 6.70 | 6.10 | 2.29 | |
+| int2 top plates to VCM and to the summing nodes | 1.44 | 2.90 | 2.84 | 1.13 | |
+
+The limits are those of architecture section 3: a reference switch settles Cs1 within a small part
+of ota1's time constant, and y1 is held through P1, so its switch needs only to settle 0.4 pF
+within a quarter of P1. The bench reads the figure it prints from each switch alone: in a scratch
+copy with int1's VREFP pfet at half its width, ron_refp at ss_cold moved from 3.81 to 7.50 kohm.
+The bootstrap devices are judged by boot_stress (below).
 
 ### Crossings of the ranges (run once, outside CI)
 
@@ -256,7 +282,10 @@ boot_stress int1_settle mod_dc --corner ss_cold_hi,ff_hot_lo,ff_cold_hi,ss_cold_
 (`make crossings`, 2026-12-23, the benches of commit f427afd, ota1 and the int1 cells extracted, the
 rest schematic). The corners are ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, ff at -40 C and
 1.98 V, and the passives against the transistors (ss transistors with low resistance and
-capacitance at -40 C and 1.62 V, ff with high at 85 C and 1.98 V).
+capacitance at -40 C and 1.62 V, ff with high at 85 C and 1.98 V). These crossings were run before
+the switch change of design review R23 to R25 (one bootstrap a side on the input only, design note
+42) and were not run again with it; the block figures above, except the Ron table, are from before
+it too.
 
 | figure | ss -40 C 1.98 V | ff 85 C 1.62 V | ff -40 C 1.98 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|
@@ -287,25 +316,28 @@ each phase carries the gates it drives.
 
 ## The drawn first integrator
 
-ota1, int1_sw and int1_cap are leaf cells, each drawn by `layout/draw_int1.py` (klayout.db) and
-checked alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS
-match in netgen (`signoff run signoff/int1.toml`). The nets between the three cells keep
+ota1, int1_sw and int1_cap are leaf cells, each drawn by its own klayout.db script in `layout/`
+(`make layout`) on a small module of device primitives, with its sizes read from its schematic.
+Each is checked alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an
+LVS match in netgen (`signoff run signoff/int1.toml`). The nets between the three cells keep
 int1.spice's estimated wire loads until an int1 assembly is drawn.
 
 | cell | size (um) | what is matched |
 |---|---|---|
-| ota1 | 68.4 x 50.3 | input pair as 8 + 8 fingers of 6/1 in AABBBBAAAABBBBAA with end dummies; tail, sources, cascodes and sinks as interleaved unit rows with dummies; p-tap and n-tap guard rings |
-| int1_sw | 35.3 x 28.8 | P and N sides mirrored; each bootstrap with its own CT well and cap |
-| int1_cap | 132.3 x 123.2 | 50 units of 10 x 10 um, the four groups centred on the array's middle, N the mirror of P, a ring of 49 dummies on VSS |
+| ota1 | 67.8 x 51.1 | input pair as 8 + 8 fingers of 6/1 in ABBABAAB (each letter two fingers about a shared drain) with a dummy finger at each end on the pair's diffusion, straps and drain buses of equal span; interleaved unit rows with dummies; p-tap and n-tap rings |
+| int1_sw | 47.6 x 35.7 | the P half drawn once and mirrored onto the N half; each input bootstrap with its own well and 6 x 6 um cap; p-tap ring |
+| int1_cap | 220.7 x 108.5 | common-centroid units with a dummy ring on VSS, a VSS shield in each routing channel, summing-node exits at the array's middle, p-tap ring |
 
 ![ota1](img/layout_ota1.png)
 ![int1_sw](img/layout_int1_sw.png)
 ![int1_cap](img/layout_int1_cap.png)
 
-Extraction adds about 18 fF between each summing node and the other side's Cs1 top plate and
-17 fF between the two summing nodes (equal on both sides), and 9 fF across each capacitor unit
-(4.6 % on both Cs1 and Ci1, so a1 moves by about 0.1 %). ota1's p2 loop then crosses at 2.2 to
-3.0 MHz against 3.2 to 4.3 MHz on the schematic.
+`tests/test_layout.py` reads the extracted netlists (`make layout` writes them to build/extracted)
+and holds the matching: every INP and INN finger has the same diffusion area and perimeter, INP's
+and INN's couplings to the tail and the folding nodes agree within 10 % (they agree within 1.7 %),
+XP and XN carry equal wiring (333.5 fF each, 16.4 fF between them), and no cell has an untied
+substrate node. The shields cost width and capacitance: XP to VSS is 102 fF against 70 fF without
+them, and int1 settles about 7 % slower than with the first layout (design note 46).
 
 ## Settling of the first integrator
 
@@ -316,40 +348,44 @@ differential, from a difference-equation run, design note 31). The row takes the
 three. In the same runs int2, the load, reaches 1 % of its step but not 0.1 % within P2 at the
 slow corners; its error is shaped by the loop, and the model carries it (int2's tau and slew).
 
-Settling times (us) from the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s), extracted first integrator:
+Settling times (us) from the CI run of commit b21cb67 (8 cores, 2026-12-24), extracted first integrator:
 
 | corner | full-scale | mid-rail | worst reachable | int2 to 1 % | lowest int1 node (V) |
 |---|---|---|---|---|---|
-| tt | 1.04 | 0.76 | 0.96 | 0.94 | 0.29 |
-| ss_cold | 1.17 | 0.87 | 1.08 | 1.44 | 0.11 |
-| ss_hot | 1.26 | 0.96 | 1.17 | 1.77 | 0.21 |
-| ff_hot | 0.96 | 0.71 | 0.89 | 0.92 | 0.32 |
+| tt | 1.11 | 0.83 | 1.04 | 0.94 | 0.29 |
+| ss_cold | 1.25 | 0.94 | 1.16 | 1.46 | 0.12 |
+| ss_hot | 1.34 | 1.00 | 1.25 | 1.76 | 0.22 |
+| ff_hot | 1.05 | 0.78 | 0.97 | 0.92 | 0.32 |
 
-With the input common mode at VCM + 0.1 V the slowest case took 1.44 us (ss_cold). The mid-rail
-case reads about 70 ns less than with the first deck (one instance a case, design note 34).
+With the input common mode at VCM + 0.1 V the slowest case took 1.51 us (ss_cold). No int1 junction
+is forward biased during the P2D jump (int1_jump_junction reads 0 V at every corner). The figures
+are about 7 % slower than with the first layout: the redrawn int1_cap's shields add capacitance
+on the summing nodes and the outputs (design note 46).
 
 ## Bootstrap stress
 
-boot_stress runs two whole modulators at the input's limits (u = +0.75 and -0.75 FS with the
-input common mode at VCM + 0.1 V, 2 pF on each input pin) and prints the highest gate-source,
-gate-drain or drain-source voltage of every bootstrap device from the fourth cycle on. The input
-switch's gate stays within 1.67 V of the far plate, since Cs1's bottom plates are reset to VCM
-before P1D. Other devices still exceed 1.98 V at 1.98 V of supply (design note 25): the rows
-boot_stress and boot_stress_cold_high stand on signoff/pending with their figures.
+Only int1's input switches are bootstrapped. boot_stress runs two whole modulators at the input's
+limits (u = +0.75 and -0.75 FS with the input common mode at VCM + 0.1 V, 2 pF on each input pin)
+and judges them once every output common mode has stayed within 20 mV of VCM. It prints the
+highest gate-source, gate-drain or drain-source voltage (gate-body while no channel is formed) of
+every input bootstrap device, and the largest forward bias of their junctions. The startup bench
+prints the same stress figure over the supply ramp.
 
-From the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s) (extracted int1_sw, schematic int2_sw):
+From the CI run of commit b21cb67 (8 cores, 2026-12-24), extracted int1_sw:
 
-| corner | highest device voltage (V) | where | junction forward (V) |
+| corner | highest device voltage (V) | over the ramp (V) | junction forward (V) |
 |---|---|---|---|
-| tt | 1.93 | VREFN-side reference bootstrap of int1, MT1 gate-source | 0.56 |
-| ss_cold | 1.88 | y1 bootstrap of int2, MG2 drain-source | 0.43 |
-| ss_hot | 1.80 | y1 bootstrap of int2, main switch gate-drain and MB2 | 0.46 |
-| ff_hot | 2.31 | y1 bootstrap of int2, main switch gate-source | 0.69 |
-| ss_cold at 1.98 V | 2.16 | VREFN-side reference bootstrap of int1, MT1 gate-source | 0.56 |
+| tt | 1.89 | 1.92 | 0.08 |
+| ss_cold | 1.69 | 1.74 | 0.08 |
+| ss_hot | 1.70 | 1.75 | 0.08 |
+| ff_hot | 2.06 | 2.10 | 0.13 |
+| ss_cold at 1.98 V | 2.10 | | 0.12 |
 
-The junction figure is the largest forward bias of any bootstrap device's junction; the 0.69 V at
-ff_hot is the drain of MT1 in int1's VREFP bootstrap (at VDD) against its CT well while CT falls at
-turn-off.
+The highest voltage is MT1's gate-source at turn-on. P1D rises about 0.5 ns before P1DB falls, so
+the input tie starts to lift the capacitor's bottom while G is still held at VSS, and CT rises
+above VDD. At 1.98 V of supply this leaves 80 to 120 mV over the limit; the rows stand on
+signoff/pending (design notes 42 and 44). The turn-off is ordered and no junction is forward
+biased by more than 0.13 V.
 
 ## Offset
 
@@ -395,8 +431,8 @@ DC error of the whole modulator, printed by mod_dc, holds it (table above).
 
 ## Supply current
 
-Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.53 uA (mod_tt in the CI run of commit 187a89a (2 cores, 2026-12-24, 7494 s), extracted
-first integrator; mean error 0 FS at -0.5 FS). Budget by block (design benches above, tt): ota1
+Whole modulator at tt, 1.8 V, 27 C, with IBIAS: 7.52 uA (mod_tt in the CI run of commit b21cb67, 8 cores, 2026-12-24, extracted
+first integrator; mean error 0.0078 FS at -0.5 FS). Budget by block (design benches above, tt): ota1
 4.90, ota2 0.98, bias 1.24 (with IBIAS), clock generator 0.26 and DAC driver 0.10, comparator 0.03, bootstraps 0.02; the rest is the switches' gate charge.
 
 ## Verification

@@ -364,3 +364,25 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
      and tracks 1.4 um from the plates (bridge 16.4 fF). The cost is width (184.65 to
      220.65 um) and XP to VSS (70 to 102 fF); with Y1N to Y1P at 58 fF against 16, int1 settles
      about 7 % slower at ss_hot (1.316 us against 1.228 us at VCM - 0.1 V, limit 1.9 us).
+   - In int1_sw, two close stubs of one net drew overlapping via2 cuts (via2.1a_b) and the
+     supply stacks' 0.5 um met3 pads sat 0.25 um from the tracks (m3.2). Fix: close stubs of a
+     net share one cut, the supply stacks' via2 lies inside the track, and a collision check over
+     every stub and stack stops the script. Rows P and N had the same pin rhythm, so stubs from
+     above and below crossed in the channel; row N is shifted 0.4 um and the track order is a
+     written table.
+47. **The drawn input bootstrap lost its boost.** With int1_sw drawn, G, CT and BT carried 7.8,
+   6.1 and 11.5 fF of wiring (the old compact bootstrap 3.1, 4.0 and 4.1), and the 4 x 4 um cap
+   (about 32 fF) no longer lifted G enough: ron_sw on the extracted cell read 28.8 Mohm at the top
+   of the input range at ss_cold (2.2 kohm on the schematic) and 12.4 kohm at tt. Fix: the cap at
+   6 x 6 um, and the script reads its size from the schematic. The extracted switch then reads
+   3.69 kohm at ss_cold and 2.79 kohm at tt (signoff sim ron_sw, 2026-12-24).
+48. **CI time after the switch change (R36, R37).** The CI run of b21cb67 on 8 cores took
+   5848 s to the end of signoff/ansa.toml, about 591 CPU-min (README ledger), of which the 18
+   mod_dc runs took 338 at 12 to 19 CPU-min a run, against about 6.5 in the runs of 2026-12-23
+   with the same whole-modulator decks. The switch change cut a run to 0.74 of its time side by
+   side, and the staircase at reltol 1e-4 added 25 CPU-min. The cause of the slower runs on that
+   machine is not found; the two-core time was not measured. The same run also moved
+   model_agree's step_error_pct from 7 to 13 % (runs of 2026-12-24 on the old switches) to
+   0.81 to 1.61 % at the four corners, with int1_rms_error_pct at 0.66 to 7.6 %. The switch
+   change is the only change to the transistor run between them; why it moves the residual
+   this much was not analysed.
