@@ -400,10 +400,11 @@ DC error of the whole modulator, printed by mod_dc, holds it (table above).
   (architecture section 1). One Cs1 serves input and DAC, so capacitor mismatch gives no gain error.
 - **Bottom-plate sampling on delayed phases** (P1D, P2D): the top-plate switches open first, so
   the signal-dependent charge of the bottom-plate switches does not reach the summing node.
-- **All switch nfets nfet_01v8_lvt, bootstrapped gates on the input, y1 and VREFP switches**: at
-  ss_cold a plain transmission gate is off from 0.9 to 1.2 V (review R1). The bootstrap follows the
-  capacitor's side for the VREFP switch, so its gate never rises VDD above the far side
-  (doc/design-notes.md, note 9).
+- **A bootstrap on int1's input switches only**: the input is tracked until P1 opens, so a Ron that
+  changes with the signal becomes distortion, and no plain gate is flat enough at ss_cold. The
+  reference switches are plain (a pfet on VREFP, an lvt nfet on VREFN), and int2's y1 switches are
+  plain transmission gates at L = 0.15 um, since y1 is held through P1 (review R25, design note 42).
+  The other switch nfets are nfet_01v8_lvt.
 - **ota1 folded cascode, lvt input pair in weak inversion, 2.5 uA tail**: the tail is the lowest
   that slews Cs1's 0.86 pC per side and settles to 0.1 % in 1.9 us at 85 C (doc/sizing.md); weak
   inversion gives the most gm for the current. Sources and sinks in strong inversion with long L
