@@ -141,33 +141,46 @@ IBIAS current, averaged over the second microsecond.
 ## Bootstrap stress (boot_stress)
 
 Two whole modulators run at the input's limits (u = +0.75 and -0.75 FS, common mode VCM + 0.1 V),
-so that each sampling switch closes onto a plate that a v = -1 (or +1) cycle left at the far
-reference. The deck is judged from cycle 4 on, once the loop runs, and uses gear integration.
-`boot_stress_v` is the highest gate-source, gate-drain or drain-source voltage of any device in
-the sixteen bootstraps, and `junction_forward_v` is the largest forward bias of a drain or source
-junction against its body. Each new worst device is printed as it is found.
+so that each input switch closes onto a plate that a v = -1 (or +1) cycle left at the far
+reference. The outputs start at VCM, and the deck is judged from the cycle after which every
+output common mode stays within 20 mV of VCM (it prints each cycle's figure). It uses gear
+integration. `boot_stress_v` is the highest gate-source, gate-drain or drain-source voltage of any
+device of int1's two input bootstraps, with gate to body counted only while no channel is formed,
+and `junction_forward_v` is the largest forward bias of a drain or source junction against its
+body. Each new worst device is printed as it is found. The startup bench prints the same stress
+figure over its supply ramp and the 32 cycles after it (`boot_stress_ramp_v`).
 
 ## Switch on-resistance (ron_sw)
 
-Each switch type of the real int1_sw cell is held in its on phase with its two sides 10 mV apart,
-and Ron is 10 mV over the current.
+Each instance of int1_sw or int2_sw has only the measured switch's phase on, and each switch
+passes 10 mV at its own level, so no other switch conducts beside it. Ron is 10 mV over the
+current.
 
-| instance | switches | how |
-|---|---|---|
-| XA | input bootstrapped TGs | P1D clocked through kit inverters, INP = INN stepped 0.3 to 1.3 V in 0.2 V steps, one value a cycle; read 100 ns before P1D falls |
-| XB | VREFP's bootstrapped TG, VREFN's lvt nfet | DP clocked, reference pins stepped the same way; read 100 ns before DP falls |
-| XC | plain lvt nfets of the top plates | P1 and P2 held on, DC sweep of VCM and XP from 0.3 to 1.3 V |
-
-| figure | meaning |
+| figure | switch, and its level |
 |---|---|
-| `ron_boot_max_kohm`, `ron_boot_min_kohm` | input TGs, both sides, 0.3 to 1.3 V |
-| `ron_refp_max_kohm` | VREFP's TG, 0.3 to 1.3 V |
-| `ron_refn_max_kohm` | VREFN's nfet, 0.3 to 0.7 V (VREFN is 0.41 to 0.59 V over the corners) |
-| `ron_vcm_kohm`, `ron_sum_kohm` | top-plate switches at VDD/2 |
-| `vcm_sw_vmax_v`, `sum_sw_vmax_v` | highest voltage at which they stay at or below 50 kohm |
-| `vstress_max_v` | largest voltage across two terminals of a bootstrap device, bodies aside |
-| `vgd_sw_max_v` | the main switch's gate to either side |
-| `idd_boot_na` | average VDD current of three clocked bootstraps over cycle 3 |
+| `ron_boot_max_kohm`, `ron_boot_min_kohm` | int1's input switch, bootstrapped, P1D clocked, input stepped over VCM +/- 0.5 V, read before P1D falls |
+| `ron_refp_kohm`, `ron_refn_kohm` | int1's VREFP pfet and VREFN nfet, DP or DN on, at VREFP and VREFN |
+| `ron_reset_kohm` | int1's bottom-plate reset (two in series), P1 with P1D, at VCM |
+| `ron_vcm_kohm`, `ron_sum_kohm` | int1's top plates to VCM (P1) and to the summing nodes (P2), at VCM |
+| `ron_y1_max_kohm` | int2's y1 transmission gate, P1D on, y1 swept over VCM +/- 0.4 V |
+| `ron2_refp_kohm`, `ron2_refn_kohm` | int2's reference switches onto Cd2, at VREFP and VREFN |
+| `ron2_dvcm_kohm`, `ron2_svcm_kohm` | int2's Cd2 and Cs2 bottoms to VCM |
+| `ron2_vcm_kohm`, `ron2_sum_kohm` | int2's top plates to VCM and to the summing nodes |
+| `idd_boot_na` | average VDD current of the clocked input bootstrap over cycle 3 |
+
+## DC staircase (mod_stair)
+
+The whole modulator at reltol 1e-4 steps its input over seven levels from -0.7363 to
++0.7637 FS, 38 cycles a level after 22 settling cycles, each step landing in P2. The levels sit
+0.0137 FS off the rational ones, whose short idle patterns would not separate the fit's terms.
+`measure/stair_post.py` reads y1 as a mean over P1's hold and fits, over every window cycle, the
+residual of int1's charge equation as each level's DC error plus int1's step error (on the
+cycle's and the previous cycle's u - v) and its leak; each level's last cycle is left out,
+because the next step kicks y1. It prints each level's error and its standard error
+(`level_sd_fs`), the gain error, the offset, `inl_fs` (the largest error after gain and offset),
+and the second and third harmonics that the fitted polynomial gives a -6 dBFS tone. At reltol
+1e-3 the solver's own charge error in int1 (about 5e-4 FS a cycle at ff_hot) leaves the INL
+unresolved (design note 45).
 
 ## Comparator (comp)
 
