@@ -160,7 +160,7 @@ current.
 |---|---|
 | `ron_boot_max_kohm`, `ron_boot_min_kohm` | int1's input switch, bootstrapped, P1D clocked, input stepped over VCM +/- 0.5 V, read before P1D falls |
 | `ron_refp_kohm`, `ron_refn_kohm` | int1's VREFP pfet and VREFN nfet, DP or DN on, at VREFP and VREFN |
-| `ron_reset_kohm` | int1's bottom-plate reset (two in series), P1 with P1D, at VCM |
+| `ron_reset_kohm` | int1's bottom-plate reset (two in series), P1 on while P1D is still low, at VCM |
 | `ron_vcm_kohm`, `ron_sum_kohm` | int1's top plates to VCM (P1) and to the summing nodes (P2), at VCM |
 | `ron_y1_max_kohm` | int2's y1 transmission gate, P1D on, y1 swept over VCM +/- 0.4 V |
 | `ron2_refp_kohm`, `ron2_refn_kohm` | int2's reference switches onto Cd2, at VREFP and VREFN |
