@@ -115,8 +115,8 @@ that what fails is all on `signoff/pending`. It also needs ngspice, Magic, netge
   `make crossings`
 - The DC staircase at ff_hot and tt, the static linearity (CI runs it at ff_hot): `make stair`
 
-CI is `.ci/run`: it checks the tools, installs the Python packages, builds the layout, runs
-`make test`, prints `signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and
+CI is `.ci/run`: it checks the tools, installs the Python packages, runs `make test` (which
+builds the layout first), prints `signoff/pending` and runs `signoff run` on `signoff/ansa.toml` and
 `signoff/int1.toml`, one ngspice a core (`-j $(nproc)`).
 
 CI's wall time on a clean clone with an empty HOME, commit b21cb67, 8 cores, 2026-12-24: 5848 s
