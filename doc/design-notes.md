@@ -386,3 +386,14 @@ otherwise, with ota1, int1_sw and int1_cap extracted.
    0.81 to 1.61 % at the four corners, with int1_rms_error_pct at 0.66 to 7.6 %. The switch
    change is the only change to the transistor run between them; why it moves the residual
    this much was not analysed.
+49. **Decisions against y2 with the new switches, on the schematic.** mod_dc at ff_hot with the
+   switch cells on their schematics (signoff sim, 2026-12-24) counted 5 decisions against y2, up
+   to 28.7 mV from the comparator's threshold. The decisions within about 15 mV of 0 V were
+   mixed in both directions, and the threshold search, which takes the level nearest 0 V among
+   those with the fewest disagreements, landed at -14.3 mV, at the edge of that band. A 24-cycle
+   run at ff_hot showed the old switches deciding wrongly at 3.6 and 13.2 mV in the same way; y2
+   moved by at most 3 mV between its reading and the decision, and the decision came 0.2 to
+   0.45 ns after P1 rose, inside the timestep grid, with both switch sets. So the band is the
+   solver's at reltol 1e-3 (note 41), and the row's 20 mV margin is only just wider than it. No
+   fix was made: the CI run of b21cb67, on the extracted cells, counted 0 at every corner and
+   sample.
