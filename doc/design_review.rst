@@ -298,3 +298,9 @@ and "extracted" say what was simulated (extracted: ota1, int1_sw and int1_cap fr
      - Rows static_linearity and static_linearity_resolved at ff_hot, in CI. The row is met;
        the -73 dBc of the long run has no static cause, and the solver's share at reltol 1e-3
        is the candidate left (a sine run at both tolerances was not made). Open for that.
+   * - R42
+     - Each input loads its source with about 3.9 Mohm to VCM, which the datasheet omitted; a
+       high-impedance source with a pin capacitor misses the DC rows.
+     - medium
+     - Input current and source limit stated in the datasheet.
+     - Datasheet. Closed.

@@ -32,6 +32,7 @@ The modulator is `ansa_mod` (cells/ansa_mod.spice):
 | full scale | VREFP - VREFN = 0.8 V differential |
 | input common mode | (INP + INN)/2 within VCM +/- 0.1 V |
 | stable input | \|u\| up to 0.75 FS (the settling and stress benches run there) |
+| input source | 10 kohm and 2 pF a side as simulated; a source resistance R behind a capacitor that holds the pin lowers the gain by about R/3.9 Mohm |
 | IBIAS compliance | from its diode voltage (0.71 to 0.80 V, bias_op) up to VDD - 0.35 V |
 
 The decimator is `sinc3` (rtl/sinc3.sv), synthesised separately in the host's logic:
@@ -60,8 +61,13 @@ non-overlapping phases P1, P1D, P2 and P2D from it; the charge transfer lasts fr
 falling, 1.91 to 1.94 us at every corner and crossing.
 
 **Input.** Cs1 (1 pF a side) samples the input from the host's source; the benches drive it through
-10 kohm a side with 2 pF of pin capacitance, and it settles well within the sampling phase. Keep the
-input common mode within VCM +/- 0.1 V: Cs1 samples the input against VCM, so ota1's summing nodes
+10 kohm a side with 2 pF of pin capacitance, and it settles well within the sampling phase. Cs1's
+bottom plate is reset to VCM before each sample, so at a clock of f each input draws a mean current
+of about f Cs1 (INP - VCM), an equivalent resistance of about 1/(f Cs1) = 3.9 Mohm to VCM at
+256 kHz. Where a capacitor holds the pin (a host's filter capacitor, for example), a source
+resistance R therefore lowers the gain by about R/3.9 Mohm, which the DC rows count as error. Drive
+a high-impedance source such as a divider through a buffer. Keep the input common mode within
+VCM +/- 0.1 V: Cs1 samples the input against VCM, so ota1's summing nodes
 settle at 2 VCM - (INP + INN)/2, and the input pair's tail headroom and the summing-node switches
 bound it. A single-ended source (INN at VCM) is outside that range for \|u\| > 0.25 and needs the
 host's buffer to centre the input. The loop is stable for \|u\| up to 0.75 FS.
